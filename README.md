@@ -60,7 +60,7 @@ Gain at x = -2, 0, +2 (ac, tt, 100 kHz): -14.0, 0.0, +14.2 dB, against -16.5, 0,
 Pade law: the law is compressed.
 
 Rows not met, and parts not built yet, are listed in signoff/pending with their figures and reasons;
-docs/review.md answers the design-review findings, docs/failures.md keeps each design failure.
+doc/review.md answers the design-review findings, doc/failures.md keeps each design failure.
 
 ## Tools
 
@@ -87,7 +87,7 @@ docs/review.md answers the design-review findings, docs/failures.md keeps each d
 
 ## Layout of the repository
 
-- cells/: the six leaf cells and the top; docs/conventions.md: ports, devices, wire loads.
+- cells/: the six leaf cells and the top; doc/conventions.md: ports, devices, wire loads.
 - benches/: the top-level decks (law, ac, thd, step, power, startup, func, gain0), their harness and
   Python post steps; benches/blocks/: one block bench a cell.
 - rampex/: the numpy Pade reference (pade.py) and the measurements (law, range, settling, THD).

@@ -88,7 +88,7 @@ feedback with "4c - a - b" geometric means; the third replaced them.
 - **Bench**: a sin() source with no offset replaced the 10 uA DC of a bench current source in transient.
 - **Orphan wire loads**: three estimated wire-load capacitors of the second cut hung on renamed nets
   (see Benches).
-- Open: isp and isn sit at 0.96 V at ss_cold, above the 0.85 V port window of docs/conventions.md; k
+- Open: isp and isn sit at 0.96 V at ss_cold, above the 0.85 V port window of doc/conventions.md; k
   now follows Iexp/(IB/2), so gmtx's IB error enters the gain.
 
 ## Benches
