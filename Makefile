@@ -4,7 +4,9 @@ CONFIG := signoff/rampex.toml
 BENCHES := law ac thd step power startup func gain0
 BLOCKS := blk_bias blk_v2i blk_polysyn blk_expcore blk_gmtx blk_gaincell
 
-.PHONY: test pytest signoff table blocks corner clean
+.PHONY: test pytest signoff table blocks corner crossings clean
+empty :=
+space := $(empty) $(empty)
 
 # the tests: measurement code, then the whole sign-off (every bench, every corner, mismatch)
 test: pytest signoff
@@ -15,14 +17,30 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
-# the main job: every top-level bench at the typical corner, then the table of figures
+# the main job: every top-level bench at the typical corner, side by side in one signoff sim (it runs
+# the benches in parallel), then the whole table of figures and rows. A missed row is printed, not an
+# error: the target fails only when a bench cannot run (a failed run, or a bench that printed no figure).
+TABLE_LOG := build/table.log
 table:
-	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+	@mkdir -p build
+	@signoff sim $(CONFIG) $(BENCHES) --corner tt > $(TABLE_LOG) 2>&1; echo "signoff sim exit $$?" >> $(TABLE_LOG)
+	@cat $(TABLE_LOG)
+	@echo; cat build/signoff/rampex.sim.$(subst $(space),+,$(BENCHES))/spec/table.md
+	@for b in $(BENCHES); do \
+	  line=$$(grep -E "^$$b tt" $(TABLE_LOG)); \
+	  case "$$line" in ""|*"runs failed"*|*"; see "*|*"no line 'name = number'"*|*"=none"*) \
+	    echo "bench $$b could not run: $${line:-no summary line}"; exit 1;; esac; \
+	done
 
 # every block bench at one corner: make blocks CORNER=ss_cold
 CORNER ?= tt
 blocks:
 	@for b in $(BLOCKS); do signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
+
+# outside CI: every block bench at the crossings of records/crossings.toml (figures to doc/crossings.md)
+CROSSINGS := ss_cold_typ_rc,ff_hot_low_vdd,ss_rc_low,ff_rc_high
+crossings:
+	signoff sim records/crossings.toml $(BLOCKS) --corner $(CROSSINGS)
 
 clean:
 	rm -rf build .pytest_cache

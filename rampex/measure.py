@@ -129,6 +129,20 @@ def settle_time(t, gain, t_step, final=None, tol_db=TOL_SETTLE_DB, tail=0.1):
     return float(ta[last] + frac * (ta[last + 1] - ta[last]) - t_step)
 
 
+def wrong_way_db(gain, start, final):
+    """How far a gain record after a step first moves against the step, in dB (>= 0): the largest
+    excursion beyond the starting gain away from the final one. gain: the record after the step;
+    start, final: the gains before and after it (positive, unequal)."""
+    g = np.asarray(gain, dtype=float)
+    if g.size == 0 or not np.all(np.isfinite(g)) or np.any(g <= 0):
+        raise MeasureError("the gain record is empty, not finite or not positive")
+    if not (start > 0 and final > 0) or start == final:
+        raise MeasureError("start and final gains must be positive and unequal")
+    rel = 20.0 * np.log10(g / start)
+    beyond = -rel if final > start else rel
+    return float(max(0.0, beyond.max()))
+
+
 def thd_db(t, v, f0, cycles, harmonics=9):
     """THD in dB of v(t), a tone at f0, from the last `cycles` whole periods, resampled uniformly.
 

@@ -143,3 +143,36 @@ def test_read_printed(tmp_path):
         read_printed(str(p), ["x", "g"])
     with pytest.raises(MeasureError):
         read_printed(str(tmp_path / "none.txt"), ["x"])
+
+
+def test_wrong_way_known_dip_in_both_directions():
+    # stepping up from 1 to 10: a dip to 0.5 first is 6.02 dB the wrong way
+    g = np.concatenate([np.linspace(1.0, 0.5, 10), np.linspace(0.5, 10.0, 50)])
+    assert measure.wrong_way_db(g, 1.0, 10.0) == pytest.approx(6.0206, abs=1e-3)
+    # stepping down from 10 to 1: a rise to 20 first is 6.02 dB the wrong way (factor of 2 in gain)
+    g = np.concatenate([np.linspace(10.0, 20.0, 10), np.linspace(20.0, 1.0, 50)])
+    assert measure.wrong_way_db(g, 10.0, 1.0) == pytest.approx(6.0206, abs=1e-3)
+    # a swapped direction: a gain that falls straight from 10 to 1, read as a step up from 10, is all
+    # wrong way (20 dB); read as the step down it is, none
+    g = np.linspace(10.0, 1.0, 20)
+    assert measure.wrong_way_db(g, 10.0, 100.0) == pytest.approx(20.0, abs=1e-9)
+    assert measure.wrong_way_db(g, 10.0, 1.0) == 0.0
+    assert measure.wrong_way_db(np.linspace(1.0, 10.0, 20), 1.0, 10.0) == 0.0
+
+
+def test_wrong_way_picks_the_largest_excursion_in_either_order():
+    a = np.array([1.0, 0.8, 1.5, 0.6, 5.0])
+    b = np.array([1.0, 0.6, 1.5, 0.8, 5.0])
+    for g in (a, b):
+        assert measure.wrong_way_db(g, 1.0, 5.0) == pytest.approx(-20 * np.log10(0.6), abs=1e-9)
+
+
+def test_wrong_way_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_way_db([], 1.0, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_way_db([1.0, np.nan], 1.0, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_way_db([1.0, -1.0], 1.0, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_way_db([1.0, 2.0], 1.0, 1.0)
