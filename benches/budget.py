@@ -5,6 +5,8 @@ import argparse
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.getcwd())
 from rampex import measure  # noqa: E402
 from rampex.budget import POINTS, shares  # noqa: E402
@@ -16,6 +18,7 @@ def main():
     a = ap.parse_args()
     _, cols = measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "budget.txt"), 10)
     x = cols[0]
+    cols[1] = np.abs(cols[1])          # the amplifier inverts: its gain's size, as the law bench takes it
     if x.min() > -2 or x.max() < 2:
         raise measure.MeasureError("the sweep does not reach |x| = 2")
     s = shares(*cols, power=a.core_power)
