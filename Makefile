@@ -4,7 +4,7 @@ CONFIG := signoff/rampex.toml
 BENCHES := law ac thd step power startup func gain0
 BLOCKS := blk_bias blk_v2i blk_polysyn blk_expcore blk_gmtx blk_gaincell
 
-.PHONY: test pytest signoff table blocks corner crossings clean
+.PHONY: test pytest signoff table blocks corner crossings layout clean
 empty :=
 space := $(empty) $(empty)
 
@@ -31,6 +31,12 @@ table:
 	  case "$$line" in ""|*"runs failed"*|*"; see "*|*"no line 'name = number'"*|*"=none"*) \
 	    echo "bench $$b could not run: $${line:-no summary line}"; exit 1;; esac; \
 	done
+
+# the drawn exponential core: build/gds/expcore.gds from cells/expcore.spice (klayout.db, in the
+# Python that has the klayout module: $PYTHON_EXE on this machine)
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+layout:
+	$(KLAYOUT_PY) layout/expcore.py cells/expcore.spice build/gds/expcore.gds
 
 # every block bench at one corner: make blocks CORNER=ss_cold
 CORNER ?= tt

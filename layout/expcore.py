@@ -1,0 +1,293 @@
+"""Layout of RAMPEX's exponential core (cells/expcore.spice), drawn with klayout.db alone.
+
+Reads the core's netlist (the schematic is the one source of the devices and their nets), draws every
+MOS as one finger in rows, and wires each net on tracks:
+  - loop devices (nfet_01v8_lvt, L = 19 um) in rows of their own, each loop's units interleaved about
+    one centre (LOOP_ROWS), a dummy unit with every terminal on vss at each end of a row, the row inside
+    a p-tap guard ring;
+  - every other nfet in rows inside a p-tap guard ring, every pfet in rows inside an n-well with an
+    n-tap ring on vdd;
+  - each terminal rises on metal 2 into the channel above its row, where each net of that row has one
+    horizontal metal-3 track; a net in more than one row, or a port, also has one vertical metal-4 trunk
+    at the right of the array, joined to each of its tracks; ports are labelled on their trunk's metal 4.
+Run: $PYTHON_EXE layout/expcore.py [cells/expcore.spice] [build/gds/expcore.gds]  (make layout)
+"""
+import os
+import re
+import sys
+
+import klayout.db as db
+
+# ---- kit layers (sky130A GDS numbers) --------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "m4lbl": (71, 5), "m4pin": (71, 16), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+}
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+
+# ---- rules used (um), from the kit's DRC deck ---------------------------------------------------------
+SD = 0.29          # diffusion past the gate: 0.055 licon to gate + 0.17 licon + 0.065 diff enclosure
+ENDCAP = 0.13      # poly past the diffusion
+GAP = 0.66         # diffusion to diffusion inside a row (>= 0.27), room for the metal-2 risers
+PAD_Y = 0.35       # gate contact pad: its bottom above the diffusion (licon on poly to diff >= 0.19)
+PAD_H = 0.35
+RING = 0.42        # tap ring width: the tap encloses its contacts by 0.12 (licon.7)
+RING_GAP = 0.6     # diffusion to ring tap (>= 0.27 with the implants apart)
+M3_W, M3_P = 0.40, 0.80      # metal-3 track width and pitch (via2 enclosure 0.065)
+M4_W, M4_P = 0.40, 0.80      # metal-4 trunk width and pitch
+ROW_W = 110.0      # row length before a new row starts
+
+
+class Layout:
+    def __init__(self, name):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell(name)
+        self.lay = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.lay[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space, encl):
+        """An array of square cuts centred in the box shrunk by encl (at least one)."""
+        xs, ys, xe, ye = x1 + encl, y1 + encl, x2 - encl, y2 - encl
+        nx = max(1, int((xe - xs + space + 1e-9) // (size + space)))
+        ny = max(1, int((ye - ys + space + 1e-9) // (size + space)))
+        ox = (xs + xe) / 2 - (nx * size + (nx - 1) * space) / 2
+        oy = (ys + ye) / 2 - (ny * size + (ny - 1) * space) / 2
+        for i in range(nx):
+            for j in range(ny):
+                x, y = ox + i * (size + space), oy + j * (size + space)
+                self.box(layer, x, y, x + size, y + size)
+
+    def label(self, text, x, y):
+        self.top.shapes(self.lay["m4lbl"]).insert(db.DText(text, db.DTrans(x, y)))
+        self.box("m4pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        self.ly.write(path)
+
+
+# ---- the netlist ----------------------------------------------------------------------------------
+class Device:
+    def __init__(self, name, model, d, g, s, b, w, l):
+        self.name, self.model, self.d, self.g, self.s, self.b, self.w, self.l = name, model, d, g, s, b, w, l
+
+
+def read_subckts(path):
+    """{name: (ports, [(instance, nodes, subckt, params)])} of a SPICE file's .subckt blocks."""
+    text = open(path).read()
+    text = re.sub(r"\n\+", " ", text)
+    subs, cur = {}, None
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            cur = words[1]
+            subs[cur] = (words[2:], [])
+        elif key == ".ends":
+            cur = None
+        elif cur and key.startswith("x"):
+            params = {k.lower(): v for k, v in (w.split("=") for w in words if "=" in w)}
+            pos = [w for w in words[1:] if "=" not in w]
+            subs[cur][1].append((words[0], pos[:-1], pos[-1], params))
+        elif cur and key[0] in "cr":
+            continue            # estimated wire loads: not drawn (the drawn core has its own wiring)
+        elif cur:
+            raise SystemExit("%s: element %s cannot be drawn" % (path, words[0]))
+    return subs
+
+
+def flatten(subs, name, nets=None, prefix=""):
+    ports, insts = subs[name]
+    nets = nets or {p: p for p in ports}
+    out = []
+    for inst, nodes, sub, params in insts:
+        mapped = [nets.get(n, prefix + n) for n in nodes]
+        if sub.startswith("sky130_fd_pr__"):
+            d, g, s, b = mapped
+            out.append(Device(prefix + inst, sub, d, g, s, b, float(params["w"]), float(params["l"])))
+        else:
+            sports = subs[sub][0]
+            out += flatten(subs, sub, dict(zip(sports, mapped)), prefix + inst + ".")
+    return out
+
+
+# ---- devices --------------------------------------------------------------------------------------
+def draw_mos(L, dev, x0, y0, dummy=False):
+    """One finger, gate along y at x0..x0+l, diffusion y0..y0+w. Returns its pins:
+    [(net, x, y)] at the top of each source/drain column and at the gate pad."""
+    w, l = dev.w, dev.l
+    L.box("diff", x0 - SD, y0, x0 + l + SD, y0 + w)
+    L.box("poly", x0, y0 - ENDCAP, x0 + l, y0 + w + ENDCAP)
+    pins = []
+    for xc, net in ((x0 - SD / 2 - 0.005, dev.s), (x0 + l + SD / 2 + 0.005, dev.d)):
+        L.cuts("licon", xc - 0.085, y0, xc + 0.085, y0 + w, 0.17, 0.17, 0.06)
+        L.box("li", xc - 0.085, y0 - 0.03, xc + 0.085, y0 + w + 0.03)     # 0.08 past the end contacts (li.5)
+        L.cuts("mcon", xc - 0.085, y0, xc + 0.085, y0 + w, 0.17, 0.19, 0.06)
+        L.box("m1", xc - 0.115, y0, xc + 0.115, y0 + w)
+        pins.append((net, xc, y0 + w - 0.2))
+    py = y0 + w + PAD_Y
+    pw = min(1.0, l) / 2
+    xc = x0 + l / 2
+    L.box("poly", xc - pw, y0 + w, xc + pw, py + PAD_H)
+    L.cuts("licon", xc - pw, py, xc + pw, py + PAD_H, 0.17, 0.17, 0.09)
+    L.box("npc", xc - pw - 0.1, py - 0.1, xc + pw + 0.1, py + PAD_H + 0.1)
+    L.box("li", xc - pw, py, xc + pw, py + PAD_H)
+    L.cuts("mcon", xc - pw, py, xc + pw, py + PAD_H, 0.17, 0.19, 0.06)
+    L.box("m1", xc - max(pw, 0.2), py - 0.03, xc + max(pw, 0.2), py + PAD_H + 0.03)
+    pins.append((dev.g, xc, py + PAD_H / 2))
+    return pins
+
+
+def ring(L, x1, y1, x2, y2, kind):
+    """A tap ring (p tap for 'n' rows, n tap for 'p' rows) of width RING on the box's edge."""
+    imp = "psdm" if kind == "n" else "nsdm"
+    t = RING
+    sides = ((x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2), (x1, y1, x1 + t, y2), (x2 - t, y1, x2, y2))
+    for k, (a, b, c, d) in enumerate(sides):
+        L.box("tap", a, b, c, d)
+        L.box("li", a, b, c, d)
+        L.box("m1", a, b, c, d)
+        if k >= 2:
+            b, d = b + t + 0.1, d - t - 0.1
+        L.cuts("licon", a, b, c, d, 0.17, 0.17, 0.125)
+        L.cuts("mcon", a, b, c, d, 0.17, 0.19, 0.125)
+        L.box(imp, a - 0.125, b - 0.125 if k < 2 else y1 - 0.125, c + 0.125, d + 0.125 if k < 2 else y2 + 0.125)
+
+
+# ---- placement and wiring --------------------------------------------------------------------------
+def via_m1_m2(L, x, y):
+    L.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    L.box("m1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    L.box("m2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def via_m2_m3(L, x, y):
+    L.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    L.box("m2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    L.box("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def via_m3_m4(L, x, y):
+    L.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    L.box("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    L.box("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def build(netlist, ports, rows):
+    """rows: [(kind, [Device or None for a dummy])]; kind 'n' or 'p'. Returns the Layout."""
+    L = Layout("expcore")
+    y = 0.0
+    tracks = {}        # net -> [(y, xmin, xmax)] of its metal-3 tracks
+    for kind, devs in rows:
+        # ---- the row of devices
+        h = max(d.w for d in devs if d) + PAD_Y + PAD_H
+        ry = y + RING + RING_GAP
+        x = RING + RING_GAP + SD
+        pins = []
+        proto = next(d for d in devs if d)
+        for dev in devs:
+            if dev is None:
+                tie = "vss" if kind == "n" else "vdd"
+                dev = Device("dummy", proto.model, tie, tie, tie, tie, proto.w, proto.l)
+            pins += draw_mos(L, dev, x, ry)
+            x += dev.l + 2 * SD + GAP
+        xr = x - GAP - SD + RING_GAP + RING
+        top = ry + h + RING_GAP + RING
+        imp = "nsdm" if kind == "n" else "psdm"
+        L.box(imp, RING + RING_GAP - 0.125, ry - 0.125, xr - RING - RING_GAP + 0.125, ry + max(d.w for d in devs if d) + 0.125)
+        if any(d.model.endswith("_lvt") for d in devs if d):
+            L.box("lvtn", RING + RING_GAP - 0.18, ry - ENDCAP - 0.18, xr - RING - RING_GAP + 0.18,
+                  ry + max(d.w for d in devs if d) + ENDCAP + 0.18)
+        if kind == "p":
+            L.box("nwell", -0.2, y - 0.2, xr + 0.2, top + 0.2)
+        ring(L, 0.0, y, xr, top, kind)
+        pins.append(("vss" if kind == "n" else "vdd", RING / 2 + 0.3, top - RING / 2))
+        # ---- the channel above it: one metal-3 track a net, each pin rises on metal 2
+        nets = sorted({n for n, _, _ in pins})
+        base = top + 0.6 + (0.5 if kind == "p" else 0.0)
+        ty = {n: base + k * M3_P + M3_W / 2 for k, n in enumerate(nets)}
+        for net, px, py in pins:
+            via_m1_m2(L, px, py)
+            L.box("m2", px - 0.07, py, px + 0.07, ty[net])
+            via_m2_m3(L, px, ty[net])
+        for net in nets:
+            xs = [px for n, px, _ in pins if n == net]
+            tracks.setdefault(net, []).append((ty[net], min(xs), max(xs)))
+        y = base + len(nets) * M3_P + 0.6 + (0.5 if kind == "p" else 0.0)
+    # ---- trunks: a net in several rows, or a port
+    xr_all = max(xmax for t in tracks.values() for _, _, xmax in t) + 1.0
+    trunked = [n for n in sorted(tracks) if len(tracks[n]) > 1 or n in ports]
+    tx = {n: xr_all + k * M4_P + M4_W / 2 for k, n in enumerate(trunked)}
+    for net, segs in tracks.items():
+        for ty_, x1, x2 in segs:
+            x2 = tx.get(net, x2)
+            L.box("m3", x1 - M3_W / 2, ty_ - M3_W / 2, x2 + M3_W / 2, ty_ + M3_W / 2)
+            if net in tx:
+                via_m3_m4(L, tx[net], ty_)
+        if net in tx:
+            ys = [t[0] for t in segs]
+            top = max(ys) + (1.0 if net in ports else 0.0)
+            L.box("m4", tx[net] - M4_W / 2, min(ys) - M4_W / 2, tx[net] + M4_W / 2, top + M4_W / 2)
+            if net in ports:
+                L.label(net, tx[net], top)
+    return L
+
+
+def rows_of(devs, loop_model_l=19.0):
+    """Rows: loop units (nfet, L = loop_model_l) in netlist order with a dummy at each end; then the other
+    nfets, then the pfets, each in rows of about ROW_W."""
+    loops = [d for d in devs if d.model == NFET_LVT and abs(d.l - loop_model_l) < 1e-6]
+    nmos = [d for d in devs if d.model == NFET_LVT and d not in loops]
+    pmos = [d for d in devs if d.model == PFET_LVT]
+    other = [d for d in devs if d not in loops + nmos + pmos]
+    if other:
+        raise SystemExit("cannot draw: " + ", ".join("%s (%s)" % (d.name, d.model) for d in other))
+    for d in devs:
+        tie = "vss" if d.model == NFET_LVT else "vdd"
+        if d.b != tie:
+            raise SystemExit("%s: body on %s; every body is drawn on %s" % (d.name, d.b, tie))
+    out = []
+
+    def pack(kind, group, dummies):
+        row, width = [], 0.0
+        for d in group:
+            span = d.l + 2 * SD + GAP
+            if row and width + span > ROW_W:
+                out.append((kind, [None] + row + [None] if dummies else row))
+                row, width = [], 0.0
+            row.append(d)
+            width += span
+        if row:
+            out.append((kind, [None] + row + [None] if dummies else row))
+
+    pack("n", loops, True)
+    # other nfets: rows of one width each (their diffusions line up under one implant)
+    for w in sorted({d.w for d in nmos}):
+        pack("n", [d for d in nmos if d.w == w], False)
+    for w in sorted({d.w for d in pmos}):
+        pack("p", [d for d in pmos if d.w == w], False)
+    return out
+
+
+def main():
+    src = sys.argv[1] if len(sys.argv) > 1 else "cells/expcore.spice"
+    dst = sys.argv[2] if len(sys.argv) > 2 else "build/gds/expcore.gds"
+    subs = read_subckts(src)
+    ports = subs["expcore"][0]
+    devs = flatten(subs, "expcore")
+    L = build(devs, ports, rows_of(devs))
+    L.write(dst)
+    print("%s: %d devices in %s" % (dst, len(devs), src))
+
+
+if __name__ == "__main__":
+    main()
