@@ -39,6 +39,19 @@ RING_GAP = 0.6     # diffusion to ring tap (>= 0.27 with the implants apart)
 M3_W, M3_P = 0.40, 0.80      # metal-3 track width and pitch (via2 enclosure 0.065)
 M4_W, M4_P = 0.40, 0.80      # metal-4 trunk width and pitch
 ROW_W = 110.0      # row length before a new row starts
+WMAX = 20.0        # widest finger: its middle stays within 15 um of the row's tap ring
+# isolated p-wells (loop devices with the body on the source): each finger in its own p-well island
+# inside one deep n-well, islands apart by n-well; a p tap in each island carries the body
+TAPW = 0.42        # island p tap width (contacts enclosed by 0.125)
+TAPGAP = 0.5       # p tap to the device's diffusion (implants 0.25 apart)
+ISL_M = 0.45       # island edge past the diffusion and the gate pad (diff to n-well >= 0.34)
+ISL_GAP = 1.2      # n-well between islands (>= 0.84)
+DNW_M = 1.6        # deep n-well edge past the islands (the n-well over its edge >= 1.03 inside)
+
+
+def snap(v, grid=0.005):
+    """The kit's manufacturing grid: 5 nm."""
+    return round(v / grid) * grid
 
 
 class Layout:
@@ -56,8 +69,8 @@ class Layout:
         xs, ys, xe, ye = x1 + encl, y1 + encl, x2 - encl, y2 - encl
         nx = max(1, int((xe - xs + space + 1e-9) // (size + space)))
         ny = max(1, int((ye - ys + space + 1e-9) // (size + space)))
-        ox = (xs + xe) / 2 - (nx * size + (nx - 1) * space) / 2
-        oy = (ys + ye) / 2 - (ny * size + (ny - 1) * space) / 2
+        ox = snap((xs + xe) / 2 - (nx * size + (nx - 1) * space) / 2)
+        oy = snap((ys + ye) / 2 - (ny * size + (ny - 1) * space) / 2)
         for i in range(nx):
             for j in range(ny):
                 x, y = ox + i * (size + space), oy + j * (size + space)
@@ -182,36 +195,89 @@ def via_m3_m4(L, x, y):
     L.box("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
+def island_row(L, devs, y, proto):
+    """A row of loop fingers, each in its own p-well island with a p tap for its body. Returns the
+    pins, the islands and the row's top; the deep n-well and n-well are drawn once for all such rows."""
+    pins, islands = [], []
+    h = max(d.w for d in devs if d) + PAD_Y + PAD_H
+    ry = y + DNW_M + ISL_M + 0.53
+    x = DNW_M + ISL_M + TAPW + TAPGAP + SD
+    for dev in devs:
+        if dev is None:
+            dev = Device("dummy", proto.model, "vss", "vss", "vss", "vss", proto.w, proto.l)
+        pins += draw_mos(L, dev, x, ry)
+        w = dev.w
+        L.box("nsdm", x - SD - 0.125, ry - 0.125, x + dev.l + SD + 0.125, ry + w + 0.125)
+        L.box("lvtn", x - SD - 0.18, ry - ENDCAP - 0.18, x + dev.l + SD + 0.18, ry + w + ENDCAP + 0.18)
+        # a p tap on each side of the finger (no n diffusion 15 um or more from a tap, LU.2.1)
+        tx1 = x - SD - TAPGAP - TAPW
+        tx2 = x + dev.l + SD + TAPGAP
+        for tx in (tx1, tx2):
+            L.box("tap", tx, ry, tx + TAPW, ry + w)
+            L.box("li", tx, ry, tx + TAPW, ry + w)
+            L.box("m1", tx, ry, tx + TAPW, ry + w)
+            L.cuts("licon", tx, ry, tx + TAPW, ry + w, 0.17, 0.17, 0.125)
+            L.cuts("mcon", tx, ry, tx + TAPW, ry + w, 0.17, 0.19, 0.125)
+            L.box("psdm", tx - 0.125, ry - 0.125, tx + TAPW + 0.125, ry + w + 0.125)
+        # both taps join on metal 1 under the gate pad's level; one pin carries the body
+        L.box("m1", tx1, ry - 0.3 - 0.23, tx2 + TAPW, ry - 0.3)
+        L.box("m1", tx1, ry - 0.53, tx1 + TAPW, ry)
+        L.box("m1", tx2, ry - 0.53, tx2 + TAPW, ry)
+        pins.append((dev.b, tx1 + TAPW / 2, ry + w - 0.2))
+        islands.append(db.DBox(tx1 - ISL_M, ry - 0.53 - ISL_M, tx2 + TAPW + ISL_M, ry + h + ISL_M))
+        x += dev.l + 2 * SD + 2 * (TAPW + TAPGAP + ISL_M) + ISL_GAP
+    # n tap on vdd over the row, in the n-well between the islands and the channel
+    ny = ry + h + ISL_M + 0.6
+    xr = x - ISL_GAP + DNW_M - ISL_M - TAPW - TAPGAP - SD
+    L.box("tap", DNW_M, ny, xr - DNW_M, ny + RING)
+    L.box("li", DNW_M, ny, xr - DNW_M, ny + RING)
+    L.box("m1", DNW_M, ny, xr - DNW_M, ny + RING)
+    L.cuts("licon", DNW_M, ny, xr - DNW_M, ny + RING, 0.17, 0.17, 0.125)
+    L.cuts("mcon", DNW_M, ny, xr - DNW_M, ny + RING, 0.17, 0.19, 0.125)
+    L.box("nsdm", DNW_M - 0.125, ny - 0.125, xr - DNW_M + 0.125, ny + RING + 0.125)
+    pins.append(("vdd", islands[0].right + ISL_GAP / 2, ny + RING / 2))   # clear of every riser
+    return pins, islands, xr, ny + RING + DNW_M
+
+
 def build(netlist, ports, rows):
-    """rows: [(kind, [Device or None for a dummy])]; kind 'n' or 'p'. Returns the Layout."""
+    """rows: [(kind, [Device or None for a dummy])]; kind 'n', 'p', or 'i' (loop fingers in isolated
+    p-wells). Returns the Layout."""
     L = Layout("expcore")
     y = 0.0
     tracks = {}        # net -> [(y, xmin, xmax)] of its metal-3 tracks
+    iso = []           # islands, and the deep n-well's extent
+    iso_top = 0.0      # top of the last island row's channel
     for kind, devs in rows:
-        # ---- the row of devices
-        h = max(d.w for d in devs if d) + PAD_Y + PAD_H
-        ry = y + RING + RING_GAP
-        x = RING + RING_GAP + SD
-        pins = []
         proto = next(d for d in devs if d)
-        for dev in devs:
-            if dev is None:
-                tie = "vss" if kind == "n" else "vdd"
-                dev = Device("dummy", proto.model, tie, tie, tie, tie, proto.w, proto.l)
-            pins += draw_mos(L, dev, x, ry)
-            x += dev.l + 2 * SD + GAP
-        xr = x - GAP - SD + RING_GAP + RING
-        top = ry + h + RING_GAP + RING
-        imp = "nsdm" if kind == "n" else "psdm"
-        L.box(imp, RING + RING_GAP - 0.125, ry - 0.125, xr - RING - RING_GAP + 0.125, ry + max(d.w for d in devs if d) + 0.125)
-        if any(d.model.endswith("_lvt") for d in devs if d):
-            L.box("lvtn", RING + RING_GAP - 0.18, ry - ENDCAP - 0.18, xr - RING - RING_GAP + 0.18,
-                  ry + max(d.w for d in devs if d) + ENDCAP + 0.18)
-        if kind == "p":
-            L.box("nwell", -0.2, y - 0.2, xr + 0.2, top + 0.2)
-        ring(L, 0.0, y, xr, top, kind)
-        pins.append(("vss" if kind == "n" else "vdd", RING / 2 + 0.3, top - RING / 2))
-        # ---- the channel above it: one metal-3 track a net, each pin rises on metal 2
+        if kind == "i":
+            y0 = y
+            pins, isl, xr, top = island_row(L, devs, y, proto)
+            iso.append((isl, db.DBox(0.0, y0, xr, top)))
+        else:
+            # ---- a row of devices in a tap ring
+            h = max(d.w for d in devs if d) + PAD_Y + PAD_H
+            ry = y + RING + RING_GAP
+            x = RING + RING_GAP + SD
+            pins = []
+            for dev in devs:
+                if dev is None:
+                    tie = "vss" if kind == "n" else "vdd"
+                    dev = Device("dummy", proto.model, tie, tie, tie, tie, proto.w, proto.l)
+                pins += draw_mos(L, dev, x, ry)
+                x += dev.l + 2 * SD + GAP
+            xr = x - GAP - SD + RING_GAP + RING
+            top = ry + h + RING_GAP + RING
+            imp = "nsdm" if kind == "n" else "psdm"
+            wmax = max(d.w for d in devs if d)
+            L.box(imp, RING + RING_GAP - 0.125, ry - 0.125, xr - RING - RING_GAP + 0.125, ry + wmax + 0.125)
+            if any(d.model.endswith("_lvt") for d in devs if d):
+                L.box("lvtn", RING + RING_GAP - 0.18, ry - ENDCAP - 0.18, xr - RING - RING_GAP + 0.18,
+                      ry + wmax + ENDCAP + 0.18)
+            if kind == "p":
+                L.box("nwell", -0.2, y - 0.2, xr + 0.2, top + 0.2)
+            ring(L, 0.0, y, xr, top, kind)
+            pins.append(("vss" if kind == "n" else "vdd", RING / 2 + 0.3, top - RING / 2))
+        # ---- the channel above the row: one metal-3 track a net, each pin rises on metal 2
         nets = sorted({n for n, _, _ in pins})
         base = top + 0.6 + (0.5 if kind == "p" else 0.0)
         ty = {n: base + k * M3_P + M3_W / 2 for k, n in enumerate(nets)}
@@ -223,6 +289,21 @@ def build(netlist, ports, rows):
             xs = [px for n, px, _ in pins if n == net]
             tracks.setdefault(net, []).append((ty[net], min(xs), max(xs)))
         y = base + len(nets) * M3_P + 0.6 + (0.5 if kind == "p" else 0.0)
+        if kind == "i":
+            iso_top = y
+            y += 2 * DNW_M + 3.0   # the deep n-well covers this channel: the next ring row keeps off
+    if iso:
+        # one deep n-well under every island row and its channel; n-well over all of it but the islands
+        ext = db.DBox()
+        for _, b in iso:
+            ext += b
+        dnw = db.Region(db.DBox(ext.left, ext.bottom, ext.right, max(ext.top, iso_top) + DNW_M).to_itype(L.ly.dbu))
+        holes = db.Region()
+        for isl, _ in iso:
+            for b in isl:
+                holes.insert(b.to_itype(L.ly.dbu))
+        L.top.shapes(L.ly.layer(64, 18)).insert(dnw)
+        L.top.shapes(L.lay["nwell"]).insert(dnw.sized(int(0.4 / L.ly.dbu)) - holes)
     # ---- trunks: a net in several rows, or a port
     xr_all = max(xmax for t in tracks.values() for _, _, xmax in t) + 1.0
     trunked = [n for n in sorted(tracks) if len(tracks[n]) > 1 or n in ports]
@@ -253,9 +334,21 @@ def rows_of(devs, loop_model_l=19.0):
         raise SystemExit("cannot draw: " + ", ".join("%s (%s)" % (d.name, d.model) for d in other))
     for d in devs:
         tie = "vss" if d.model == NFET_LVT else "vdd"
-        if d.b != tie:
-            raise SystemExit("%s: body on %s; every body is drawn on %s" % (d.name, d.b, tie))
+        if d.b != tie and not (d in loops and d.b == d.s):
+            raise SystemExit("%s: body on %s; only loop devices may have the body on the source" % (d.name, d.b))
     out = []
+    if any(d.b != "vss" for d in loops):
+        # one row a loop: its devices (one unit each) split into two fingers of w/2, placed
+        # A B C D D C B A about the row's centre, a dummy finger at each end
+        groups = {}
+        for d in loops:
+            groups.setdefault(d.name.rsplit(".", 2)[0], []).append(d)
+        for key in sorted(groups, key=lambda k: [d.name for d in loops].index(groups[k][0].name)):
+            half = [Device(d.name + "_" + f, d.model, d.d, d.g, d.s, d.b, d.w / 2, d.l)
+                    for f in "ab" for d in sorted(groups[key], key=lambda d: d.name)]
+            n = len(groups[key])
+            out.append(("i", [None] + half[:n] + half[n:][::-1] + [None]))
+        loops = []
 
     def pack(kind, group, dummies):
         row, width = [], 0.0
@@ -269,7 +362,17 @@ def rows_of(devs, loop_model_l=19.0):
         if row:
             out.append((kind, [None] + row + [None] if dummies else row))
 
-    pack("n", loops, True)
+    if loops:
+        pack("n", loops, True)
+
+    def fingers(group):
+        """Devices wider than WMAX as equal fingers in parallel (no diffusion 15 um from a tap, LU.2/LU.3)."""
+        out_ = []
+        for d in group:
+            n = int(-(-d.w // WMAX))
+            out_ += [Device("%s_f%d" % (d.name, k), d.model, d.d, d.g, d.s, d.b, d.w / n, d.l) for k in range(n)] if n > 1 else [d]
+        return out_
+    nmos, pmos = fingers(nmos), fingers(pmos)
     # other nfets: rows of one width each (their diffusions line up under one implant)
     for w in sorted({d.w for d in nmos}):
         pack("n", [d for d in nmos if d.w == w], False)
