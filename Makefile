@@ -4,7 +4,7 @@ CONFIG := signoff/rampex.toml
 BENCHES := law ac thd step power startup func gain0
 BLOCKS := blk_bias blk_v2i blk_polysyn blk_expcore blk_gmtx blk_gaincell
 
-.PHONY: test pytest signoff table blocks corner crossings layout clean
+.PHONY: test pytest signoff table blocks corner crossings layout budget clean
 empty :=
 space := $(empty) $(empty)
 
@@ -42,6 +42,11 @@ layout:
 CORNER ?= tt
 blocks:
 	@for b in $(BLOCKS); do signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
+
+# outside CI: the law budget at the four corners, tabulated into doc/law-budget.md
+budget:
+	signoff sim $(CONFIG) budget --corner tt,ss_cold,ss_hot,ff_hot; \
+	$(PYTHON) records/budget_table.py build/signoff/rampex.sim.budget/spec/budget doc/law-budget.md
 
 # outside CI: every block bench at the crossings of records/crossings.toml (figures to doc/crossings.md)
 CROSSINGS := ss_cold_typ_rc,ff_hot_low_vdd,ss_rc_low,ff_rc_high

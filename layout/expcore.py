@@ -38,7 +38,7 @@ RING = 0.42        # tap ring width: the tap encloses its contacts by 0.12 (lico
 RING_GAP = 0.6     # diffusion to ring tap (>= 0.27 with the implants apart)
 M3_W, M3_P = 0.40, 0.80      # metal-3 track width and pitch (via2 enclosure 0.065)
 M4_W, M4_P = 0.40, 0.80      # metal-4 trunk width and pitch
-ROW_W = 110.0      # row length before a new row starts
+ROW_W = 260.0      # row length before a new row starts
 WMAX = 20.0        # widest finger: its middle stays within 15 um of the row's tap ring
 # isolated p-wells (loop devices with the body on the source): each finger in its own p-well island
 # inside one deep n-well, islands apart by n-well; a p tap in each island carries the body

@@ -102,3 +102,23 @@ feedback with "4c - a - b" geometric means; the third replaced them.
   singular matrix at DC. Fix: the orphan capacitors removed; an operating point of the whole circuit
   with its replica now takes about 5 s. A check of every cell for nets with one connection found no
   other.
+
+## The law: recorded attempts
+The law row (law.pade_err_db <= 0.7 dB) and the range row (law.range_db >= 30 dB), schematic, law bench
+at the four corners (tt / ss_cold / ss_hot / ff_hot). Each block's share of the law comes from the
+budget bench (doc/law-budget.md).
+
+- **Starting point** (first whole circuit): law 2.52 / 3.29 / 4.60 / - dB (law bench at tt and ss_hot;
+  ss_cold from the budget bench's total at x = -2), range 20.5 dB at tt. Budget at tt (budget bench):
+  v2i -0.34, polysyn -0.13, expcore -1.34, gain cell -0.56 dB at x = +2; at ss_cold the core gives
+  +2.61 / -1.86 dB at x = -2 / +2. Cause: the four-loop core's divider carries Iexp over 45:1, so its
+  output device leaves the square law at both ends (loop model with the kit's Vgs(I), tools' loop-floor:
+  floor 0.94-1.57 dB for the 2.91/19 unit before any copy or drain error).
+- **Attempt 1: loop devices with the body on the source** (isolated p-wells), present core, Pade
+  coefficients: law 2.71 / 3.49 / 4.04 / 2.64 dB, range 21.0 / 18.4 / 21.1 / 17.3 dB (law bench, four
+  corners, schematic, in a private copy with every expcore_tl unit's body on its source). Better at
+  ss_hot, worse at tt and ss_cold, as the loop model predicts for this unit (floor 1.33 / 1.72 / 0.77 /
+  0.71 dB with bodies at source against 1.20 / 1.57 / 1.08 / 0.94 with bodies at vss). One set of
+  rescaled coefficients fitted across the corners brings the model's floor of this core to 0.54-0.78 dB
+  only (architecture.md), above the law's 0.7 dB once copies, drains and the gain cell are added; not
+  built on this core. Fix: a change of principle (attempt 2).
