@@ -4,7 +4,7 @@ CONFIG := signoff/rampex.toml
 BENCHES := law ac thd step power startup func gain0
 BLOCKS := blk_bias blk_v2i blk_polysyn blk_expcore blk_gmtx blk_gaincell
 
-.PHONY: test pytest signoff table blocks corner crossings layout budget clean
+.PHONY: test pytest signoff table blocks corner crossings layout layout-png budget clean
 empty :=
 space := $(empty) $(empty)
 
@@ -37,6 +37,10 @@ table:
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 layout:
 	$(KLAYOUT_PY) layout/expcore.py cells/expcore.spice build/gds/expcore.gds
+
+# outside CI: the layout picture of the datasheet (doc/expcore_layout.png)
+layout-png: layout
+	$(KLAYOUT_PY) records/layout_png.py build/gds/expcore.gds doc/expcore_layout.png
 
 # every block bench at one corner: make blocks CORNER=ss_cold
 CORNER ?= tt
