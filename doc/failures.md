@@ -108,8 +108,9 @@ The law row (law.pade_err_db <= 0.7 dB) and the range row (law.range_db >= 30 dB
 at the four corners (tt / ss_cold / ss_hot / ff_hot). Each block's share of the law comes from the
 budget bench (doc/law-budget.md).
 
-- **Starting point** (first whole circuit): law 2.52 / 3.29 / 4.60 / - dB (law bench at tt and ss_hot;
-  ss_cold from the budget bench's total at x = -2), range 20.5 dB at tt. Budget at tt (budget bench):
+- **Starting point** (first whole circuit): law 2.52 / 3.29 / 4.60 / 2.89 dB (law bench at tt and
+  ss_hot; ss_cold and ff_hot from the budget bench's total at x = -2 and +2), range 20.5 dB at tt and
+  17.4 dB at ff_hot. Budget at tt (budget bench):
   v2i -0.34, polysyn -0.13, expcore -1.34, gain cell -0.56 dB at x = +2; at ss_cold the core gives
   +2.61 / -1.86 dB at x = -2 / +2. Cause: the four-loop core's divider carries Iexp over 45:1, so its
   output device leaves the square law at both ends (loop model with the kit's Vgs(I), tools' loop-floor:
