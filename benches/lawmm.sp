@@ -25,16 +25,21 @@ Cln voutn 0 0.5p
 .include $ROOT/cells/rampex.spice
 .control
 set num_threads=1
-dc Vd -0.45 0.45 0.015
+* two short sweeps about the ends (x = +/-2 lies near +/-0.32 V at tt): each finds its control voltage
+dc Vd 0.22 0.44 0.02
 let irb = 5e-6 + (v(vdd) - v(iref))/10e6
 let x = (i(v.xdut.vm_ixp) - i(v.xdut.vm_ixn))/irb
 meas dc vd_xp2 when x=2 cross=1
+* each sweep is a plot of its own: carried as a number (a failed meas leaves no vector: the run voids)
+set vp = "$&vd_xp2"
+dc Vd -0.44 -0.22 0.02
+let irb = 5e-6 + (v(vdd) - v(iref))/10e6
+let x = (i(v.xdut.vm_ixp) - i(v.xdut.vm_ixn))/irb
 meas dc vd_xm2 when x=-2 cross=1
+set vm = "$&vd_xm2"
 * both control voltages must come from this run (a failed meas keeps an old value)
-if vd_xp2 > 0
-  if vd_xm2 < 0
-    set vp = $&vd_xp2
-    set vm = $&vd_xm2
+if $vp > 0
+  if $vm < 0
     alter Vd dc = 0
     ac lin 1 1e6 1e6
     let g0 = db(mag(v(voutp) - v(voutn)))
