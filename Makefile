@@ -8,14 +8,16 @@ BLOCKS := blk_bias blk_v2i blk_polysyn blk_expcore blk_gmtx blk_gaincell
 empty :=
 space := $(empty) $(empty)
 
-# the tests: measurement code, then the whole sign-off (every bench, every corner, mismatch)
+# the tests: measurement code, then the whole sign-off of each configuration in signoff/ (every bench,
+# every corner, mismatch; the drawn core's DRC, LVS and extracted row)
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/expcore.toml
 
 # the main job: every top-level bench at the typical corner, side by side in one signoff sim (it runs
 # the benches in parallel), then the whole table of figures and rows. A missed row is printed, not an
@@ -32,11 +34,11 @@ table:
 	    echo "bench $$b could not run: $${line:-no summary line}"; exit 1;; esac; \
 	done
 
-# the drawn exponential core: build/gds/expcore.gds from cells/expcore.spice (klayout.db, in the
+# the drawn exponential core: build/gds/expcore.gds and its LVS netlist from cells/expcore.spice (klayout.db, in the
 # Python that has the klayout module: $PYTHON_EXE on this machine)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 layout:
-	$(KLAYOUT_PY) layout/expcore.py cells/expcore.spice build/gds/expcore.gds
+	$(KLAYOUT_PY) layout/expcore.py cells/expcore.spice build/gds/expcore.gds build/lvs/expcore.spice
 
 # outside CI: the layout picture of the datasheet (doc/expcore_layout.png)
 layout-png: layout

@@ -25,6 +25,22 @@ Figures name their bench and corner; all are schematic runs.
   pc branch sinks more). Kept: 20/10 uncascoded. Open: sum error 0.007 Iref at tt, 0.072 at ss_cold,
   0.075 at ff_hot (blk_v2i), which is about 0.8 dB at |x| = 2 through the polysyn's form.
 - **x at +/-0.45 V only 2.22 at ss_hot** with R_C of 14 units; 13 units give 2.31.
+- **Sum read against the wrong Iref** (review R16): the bench's `let iref = 5e-6` shadowed the node iref,
+  so sum_err was read against 5.18 uA; the true error was +0.075 Iref at tt, +0.137 at ff_hot. Fix: the
+  bench reads against i(Vib), the Iref the cell receives through a 0 V source.
+- **A copy 0.11-0.3% high** with a low-voltage cascoded reference: the cascodes' drain-induced shift moved
+  the copy's drains 10-17 mV; longer cascodes made it worse. Fix: a diode-on-diode reference, the A
+  cascode's gate on ib.
+- **Tails 0.7% low** from their drain voltage, with no room for a cascode at ss_cold. Fix: the outputs
+  formed as A +/- (I1 - I2)/2, so the sum is 2A and the tails set only x per volt.
+- **pfet copies 0.3-1% high at ff_hot** (the diode's cascode in triode). Fix: 3/6 strong-inversion units
+  and a self-cascode bias for their cascodes.
+- **Cascoded load diodes out of room** (-0.29 V at ff_hot; their current spans 6:1). Fix: plain load
+  diodes and a keep-alive that cancels in the outputs.
+- **x only 2.24 at +/-0.45 V at ss_hot** with 13 units of R_C after the change. Fix: 12 units.
+- Now (blk_v2i, tt / ss_cold / ss_hot / ff_hot): sum_err 0.0007 / 0.0016 / 0.0003 / 0.0027 Iref,
+  least_room_v 0.057 / 0.059 / 0.057 / 0.051 V. Open: the ib port sits at 0.79-1.08 V, above the 0.85 V
+  input window of doc/conventions.md (the bias output keeps 0.13 V of room at ss_cold).
 
 ## gmtx
 - **IB 14% high** (blk_gmtx, tt) in the folded form: IB = 6 Iref - 4 Iref multiplies each copy error
@@ -48,6 +64,31 @@ Figures name their bench and corner; all are schematic runs.
   (open).
 - Open: input cascodes short of room at ss_hot and ff_hot at |x| = 2 (-0.004, -0.022 V); sigma of d1 at
   x = +2 about 23% of its value under mismatch (30 samples, tt, first cut).
+
+- **Follower loop rang at x <= -2** (review R18; a 1 mV control nudge grew into a 6.5 MHz ring in the
+  whole circuit at tt): poles at 2-6 MHz (the follower into 38 Y-unit gates, mirrors, loop gates) too near
+  the crossover. Fix: a res_high_po 1/40 (about 13 kOhm) in series with each compensation capacitor
+  (1/75 or 1/150, or smaller capacitors, rang at some x). blk_polysyn prints each follower loop's
+  overshoot and settling after a small x step at x = -2.6, -2, 0, +2, +2.6. Open: at x = 0 the loop that
+  forms Ix^2 creeps (26-45% overshoot, about 3 us), since its loop gain falls with x^2.
+- **Offsets** (err_d1 +0.021 Iref at x = 0 at every corner): unequal drains of the floating loop devices
+  (ML2 45 mV under, ML3 75 mV over their diodes, about 4.6%/V), and the squarer's x^2 gain moving from
+  -1% (ss_cold) to -7.5% (ss_hot) at x = 2. Attempts, err_d1 at tt / ss_cold / ss_hot / ff_hot (Iref):
+  self-cascoded loop devices 46/2: 0.024 / 0.036 / 0.011 / 0.012; 92/1: 0.018 / 0.029 / 0.016 / 0.011
+  (lower devices under Vdsat); followers resized to equal drains at x = 0: 0.004 at x = 0 but 0.04-0.12
+  at x = +/-2 (no room for the pfet copies at 1.62 V); loop devices 17/17: 0.023 / 0.037 / 0.033 /
+  0.024; 23/17: 0.037 / 0.055 / 0.024 / 0.026. Open.
+- **Squarer mismatch** (row squarer_match): S = (16/3) y, so an error of delta in the loop is about
+  21 delta Iref in S; about 1% mismatch of the pfet copies of each forcing current gives sigma(S) of about
+  0.11 Iref. Attempts (err_d1 over 30 samples at tt): first cut 0.015-0.49; first pass of the follower
+  fix 0.0146-0.4715 (sigma of d1 at x = 0: 0.114); pfet mirror units of four times the area 0.0099-0.279
+  (sigma 0.063, a private run, not kept). Analysis: 0.0077 in every sample needs sigma near 0.0025, about
+  600 times the area: out of reach with this squarer principle.
+- **Input cascodes short of room at ss_hot and ff_hot**: input units of 6/8.4 and 10/5 with vcn diodes
+  from 1/8 to 2.5/8 leave 0.02-0.06 V between the units' Vdsat at 2.65 Iref and the cascode at 0.35 Iref,
+  against 0.10 V needed. Open. The vcp bias diode 2.6/2 brings the pfet cascodes to 50 mV of room at
+  ss_cold (0.037 V before).
+- 24 mirror nets had no estimated wire load; each has one now.
 
 ## expcore
 - **nfet copies 5-10% high**: the lvt nfet loses about 2.3% of current per 0.5 V of Vds at every L from
