@@ -25,6 +25,8 @@ Figures name their bench and corner; all are schematic runs.
   pc branch sinks more). Kept: 20/10 uncascoded. Open: sum error 0.007 Iref at tt, 0.072 at ss_cold,
   0.075 at ff_hot (blk_v2i), which is about 0.8 dB at |x| = 2 through the polysyn's form.
 - **x at +/-0.45 V only 2.22 at ss_hot** with R_C of 14 units; 13 units give 2.31.
+The next converter (cells/next/v2i.spice, attempt (a), not in the amplifier yet: it moves settle_down to
+2.00 us at ss_hot):
 - **Sum read against the wrong Iref** (review R16): the bench's `let iref = 5e-6` shadowed the node iref,
   so sum_err was read against 5.18 uA; the true error was +0.075 Iref at tt, +0.137 at ff_hot. Fix: the
   bench reads against i(Vib), the Iref the cell receives through a 0 V source.
@@ -65,6 +67,8 @@ Figures name their bench and corner; all are schematic runs.
 - Open: input cascodes short of room at ss_hot and ff_hot at |x| = 2 (-0.004, -0.022 V); sigma of d1 at
   x = +2 about 23% of its value under mismatch (30 samples, tt, first cut).
 
+The next synthesiser (cells/next/polysyn.spice, attempt (a), not in the amplifier yet: with the next
+converter it moves settle_down to 2.02 us at ss_hot):
 - **Follower loop rang at x <= -2** (review R18; a 1 mV control nudge grew into a 6.5 MHz ring in the
   whole circuit at tt): poles at 2-6 MHz (the follower into 38 Y-unit gates, mirrors, loop gates) too near
   the crossover. Fix: a res_high_po 1/40 (about 13 kOhm) in series with each compensation capacitor
@@ -89,6 +93,18 @@ Figures name their bench and corner; all are schematic runs.
   against 0.10 V needed. Open. The vcp bias diode 2.6/2 brings the pfet cascodes to 50 mV of room at
   ss_cold (0.037 V before).
 - 24 mirror nets had no estimated wire load; each has one now.
+- **A second pass for room** (not kept): cascode gates that follow the input current (a 1/12 diode fed
+  ixp/6 or ixn/6), each copy split into ixp, ixn and Y groups under their own cascodes, the Y units on a
+  fixed gate, a new follower-sink bias: least room 0.083 / 0.068 / 0.059 / 0.087 V at the four corners
+  (blk_polysyn), but err_d1 0.032 / 0.034 / 0.036 / 0.035 Iref, worse at tt and ss_cold. On the way: one
+  fixed cascode gate could not serve 0.35-2.65 Iref at the hot corners (window -0.033 V at ss_hot,
+  -0.062 V at ff_hot for every unit from 4.2/12 to 12/8.4); wider input units pushed their drains to the
+  knee (copy errors 0.1 Iref); Y units on the ixp/ixn cascodes made S differ by 0.02 Iref between n2 and
+  d1; a stacked Y bias rose 0.22 V from ss_hot to ss_cold (Y cascodes in triode); loop 3 rang 11% at
+  x = -2.6 with the split cascodes (28/20 with 1/35 brings it to 4.4%). A fit of S over |x| <= 2 gives an
+  x^2 gain of 0.87-0.94 (lower when hot) and a +0.002 x^4 term: equal drains for the floating loop devices
+  would need a cascode gate near 1.5-1.6 V at ss_hot, which does not fit at 1.62 V. Open: a loop of lower
+  overdrive, or a drain level that follows the gate.
 
 ## expcore
 - **nfet copies 5-10% high**: the lvt nfet loses about 2.3% of current per 0.5 V of Vds at every L from
@@ -102,6 +118,41 @@ Figures name their bench and corner; all are schematic runs.
   pair of the divider puts a device in moderate inversion at each end, and the condition
   GM(Iexp, GM2) = W amplifies loop errors about 6.7x at |x| = 2. Headroom at ss_hot (loop Vgs 1.22 V).
   A down step in transient stalled the core in a wrong state in a private deck (open).
+
+### The square-root-domain core (cells/next/expcore.spice; attempt (c), not in the amplifier yet)
+- **pfet copies 3% high** (tt, x = +2): the 16/4 mirror at 0.13 V of Vsd against 0.21 V of Vdsat. Fix:
+  wider units, each copy group's width set so its largest current has about the same density.
+- **False operating point**: a wire capacitor inside the pfet unit went to vss, not a port there, so
+  every unit had a floating node and ngspice fell back to a transient operating point whose currents did
+  not add up. Fix: that capacitor to vdd.
+- **One cascode bias for a 10:1 current span**: the low-current diodes' cascodes went into triode at
+  ss_hot and ff_hot (nfet -0.06 V, pfet -0.12 V). Fix in part: high-swing bias stacks (a triode device
+  under a cascode-type diode); the bias units the size of the ib group (else the bias currents came out
+  four times too high). Open for the pfet groups: a cascode bias per group.
+- **Cascoding every loop device** cut the law error three times at tt (+/-0.38 dB) but needs about 1.9 V
+  of cascode gate at ss_hot (loop Vdsat 0.60-0.66 V at 4-6 uA): not built.
+- **Followers rang** with 2.5 pF (about 4 MHz, 57% on GM1), and 10 pF made the core slow (20 dB step
+  5-7 us, start-up 12-20 us). Cause: a second pole near 5-7 MHz at the shared source s, loaded by C's and
+  D's gates (16-22 degrees at x = +2.6, tt). Fix: 2.5 pF in series with a pfet 1/1 in triode (about
+  15 kOhm), a zero near 4 MHz: least phase margin 50-53 degrees over x = -2.6..+2.6 (a private .ac with
+  the loop broken at the level shift's gate, four corners).
+- **The H loop rang at x = 2.6** (about 1.2 MHz, 58%): 2.5 pF on its two diode nodes first; removed in
+  the second pass with the delays below (least phase margin 63-75 degrees).
+- **The output on the forced loop's A device** put the output and the forced device on one side of the
+  loop, their drain errors adding (H 7% high at x = 0); the output on C dropped the loop's source to
+  0.10 V at x = 2. Kept on A.
+- **Steps went the wrong way first** (11-15%, then 41-63% once the loops were faster): the input copies
+  subtracted at the loops' D nodes react at once, the loops' outputs lag. Fix: matched RC delays on the
+  subtracted copies (nfet resistors 0.42/6.5 with 2 pF, 0.42/3.2 with 1 pF): 0.4-5.8% left, worst
+  after the down step at ff_hot (the MOS resistors move about three times from ff_hot to ss_hot; with
+  res_high_po it was 4.5%).
+- **Start-up read 30 us or 8.1-8.9 us** in its bench: the trapezoidal integrator alternated 1.6% between
+  points. Fix: Gear with a 0.5 ns step limit in that bench (5.6 us at ss_cold); an operating point
+  followed by a 0.2 ns run stays flat. Private decks must also load signoff's start-up settings
+  (ngbehavior=hsa) to agree with it.
+- A 10 pF capacitor on the rail follower's node halved the rail's rebound after a load step but raised
+  the down step's wrong-way excursion at ss_cold from 1.7 to 2.9%: not built.
+- Bench: in ngspice `let a = e > 0.01` redirects output to a file (use gt); `alterparam v0={vdd}` fails.
 
 ## gaincell
 The first two cuts used one multiplier/divider loop a side, GM(Iout, Iref) = GM(Iin, Iexp) held by
@@ -132,6 +183,33 @@ feedback with "4c - a - b" geometric means; the third replaced them.
 - Open: isp and isn sit at 0.96 V at ss_cold, above the 0.85 V port window of doc/conventions.md; k
   now follows Iexp/(IB/2), so gmtx's IB error enters the gain.
 
+### The squaring gain cell (cells/next/gaincell.spice; attempt (c), not in the amplifier yet)
+- **A replica servo on the tails** gave a law of 0.25-0.50 dB but failed cm_match (8 of 30 samples at
+  0.17-0.29 V) and k spread 0.01-1.4 under mismatch: the replica read its gain through a weak-inversion
+  offset of about 3 mV against a 0.5 ln-unit signal. Fix: tails copied from a predistorted H input.
+- **Uncascoded input diodes** lost 5-9% of each stage's gain through their drain conductance; **the
+  first stage's pair drains on the second stage's diodes** moved the pair ratio 2%; **uncascoded fold
+  sources** took 1-2.3% of the signal. Fix: cascodes on each, the fold's on its own bias (22-32 mV of room
+  at ss_hot on the shared one).
+- **The fold's trim ran out** at x = +2 and +2.3. Fix: source T/2 + 3.5 Iref, trims 6/2.
+- **Tail copies**: at another drain voltage than their diode they read 9% high at x = -2; an uncascoded
+  pfet copy 6-17% high. Fix: tails straight from the ih diode.
+- **A weak-inversion pair compresses its gain 0.4-0.8 dB a stage at x = +/-2** on this kit, even deep in
+  weak inversion. Fix: a resistor under the H diode (every copy of H then grows slightly faster than H),
+  and the same under the Iref diode, else k at x = 0 spread 1.06-1.49 over the corners. Its length
+  (l = 7) is fitted, with no margin left at ss_cold and ff_hot.
+- **A cascoded ih diode on a fixed bias** could not keep room at both x = -2.3 and +2.3 (-20 mV at
+  ff_hot). Fix: plain diodes.
+- **Input resistors of 6 units** left the fold no headroom at 1.62 V (k error 1.03 dB at ss_cold). Fix:
+  5 units.
+- **The fold loop overshot 20-28%** after the trims and its comparator pair grew. Fix: three 10/10 MOS
+  capacitors on its control node (4-14% now, a small set-point step).
+- **Mismatch**: k at x = 0 had a sigma of 4.2% with small units; 2.5% with larger units and references
+  (0.9% for the cell in the amplifier). **The output common-mode pair 8/1** left its tail 40 mV in triode
+  at ss_cold: 24/1.
+- Open: isp and isn at 0.98 V at ss_cold (port window 0.85 V); bandwidth 13.6 MHz at ss_hot (R_L into
+  0.5 pF); THD under mismatch down to -39 dB in one of 30 samples.
+
 ## Benches
 - **Whole-circuit operating point takes about 30 s** (dynamic gmin stepping, about 800 BSIM4 devices with
   the replica), and every .ac or op after an alter starts from scratch. The law bench was moved from 61
@@ -156,11 +234,42 @@ budget bench (doc/law-budget.md).
   +2.61 / -1.86 dB at x = -2 / +2. Cause: the four-loop core's divider carries Iexp over 45:1, so its
   output device leaves the square law at both ends (loop model with the kit's Vgs(I), tools' loop-floor:
   floor 0.94-1.57 dB for the 2.91/19 unit before any copy or drain error).
-- **Attempt 1: loop devices with the body on the source** (isolated p-wells), present core, Pade
+- **Attempt (a): the terms that are not the square law.** The v2i holding ixp + ixn within 0.003 Iref
+  (review R16; v2i notes above) and the polysyn's stable, compensated squarer loops with its offsets as
+  they stand (polysyn notes above), with the four-loop core and the weak-inversion gain cell: law 2.27 /
+  3.30 / 4.54 / 2.52 dB, range 22.4 / 18.2 / 22.2 / 20.7 dB (whole sign-off run of that circuit, schematic,
+  a private copy). The v2i's share goes (budget: 0.34 dB at tt, 0.61 dB at ff_hot before); the core's
+  stays. And the step row is lost: settle_down 2.02 us at ss_hot (2.00 us with the new v2i alone, 1.94 us
+  with neither), so neither block is in the amplifier yet. The gain cell's density ratio (R17) is taken
+  out in attempt (c).
+- **Attempt (b): loop devices with the body on the source** (isolated p-wells), present core, Pade
   coefficients: law 2.71 / 3.49 / 4.04 / 2.64 dB, range 21.0 / 18.4 / 21.1 / 17.3 dB (law bench, four
   corners, schematic, in a private copy with every expcore_tl unit's body on its source). Better at
   ss_hot, worse at tt and ss_cold, as the loop model predicts for this unit (floor 1.33 / 1.72 / 0.77 /
   0.71 dB with bodies at source against 1.20 / 1.57 / 1.08 / 0.94 with bodies at vss). One set of
   rescaled coefficients fitted across the corners brings the model's floor of this core to 0.54-0.78 dB
   only (architecture.md), above the law's 0.7 dB once copies, drains and the gain cell are added; not
-  built on this core. Fix: a change of principle (attempt 2).
+  built on this core (the polysyn would need input diodes of 48 units to set such a set by counts, e.g.
+  n1 = (36 ixp - 4 ixn)/48). Fix: a change of principle (attempt (c)).
+- **Attempt (c): the square-root-domain core and a squaring gain cell**, chosen with the loop model fed
+  with the kit's Vgs(I) (tools' loop-floor and a variant with a scale per loop): six loops, every loop
+  device within 6.7:1, H = sqrt(Iexp Iref) = Iref sqrt(GM1/GM2) at the core's output, bodies at source
+  (model floor 0.08 / 0.31 / 0.46 / 0.40 dB as built, against 0.14 / 0.10 / 0.61 / 0.55 with bodies at
+  vss); the gain cell two weak-inversion current-gain stages of H/Iref each, re-biased between them by a
+  common-mode loop, with a predistorting resistor on its H and Iref diodes (its own law 0.07-0.17 dB over
+  the corners, blk_gaincell). Whole circuit with the attempt (a) blocks: law 1.01 / 1.29 / 1.47 / 2.60 dB,
+  range 29.2 / 29.3 / 31.8 / 17.0 dB (law bench, four corners, schematic, a private copy); budget at tt
+  (first cut of the core): v2i 0.00, polysyn -0.13, core +1.07 / -0.71, gain cell +0.04 / -0.10 dB at
+  x = -2 / +2. Not in the amplifier: the core's gain at x = 0 moves +0.05 to +3.70 dB over the corners
+  (blk_expcore core_gain_x0_db), which breaks the function rows (func.gain0_db +1.20 dB at tt in the
+  private copy), and its law is 1.10 / 1.16 / 1.51 / 2.54 dB (core_err_db) against its 0.30 dB share.
+  Cause: each C device drains into its pfet diode, 0.39 V (tt) to 0.79 V (ff_hot) above the loop's A and B
+  diodes, so each extract loop reads 0.5-2.9% high through the lvt nfet's output conductance; the forced
+  loop's positive feedback multiplies an error in its K by 4 in H (8 in the gain); cascoding the loop
+  devices cut the error three times at tt but leaves no room at ss_hot (Vdsat 0.60-0.66 V at 4-6 uA).
+  Its copies also lack room at ss_hot and ff_hot (-0.036 / -0.146 V: the pfet cascodes of groups whose
+  current spans 10:1). The second pass made it fast enough (20 dB step: H within 1% in 0.73-1.74 us;
+  start-up 4-6 us) with a zero in each follower's compensation and matched RC delays on the subtracted
+  copies (wrong-way excursion 11-15% down to 0.4-5.8%). Open, in this order: equal drain voltages in the
+  loops (lower loop density, or a forced loop without positive feedback), a cascode bias per copy group,
+  then one set of rescaled coefficients fitted to the whole circuit's law across the four corners.
