@@ -24,16 +24,19 @@ Using Pade Approximation" (Kutluoglu, Toker, Ozoguz), a 0.35 um, 3.3 V design.
 
 Gain G(x) = 2 R_L k/(R_S + 2/gm) with k = Iexp/Iref = sqrt(n1 n2/(d1 d2)).
 
-## Status: first whole circuit, schematic
+## Status: the first whole circuit at four corners, its law still open; the drawn core
 
-Every block is a first cut at transistor level (cells/, one hand-written SPICE subcircuit a block;
-cells/rampex.spice is the top, wiring only). The circuit does its job at x = 0 at the typical corner;
-the gain law and range are far from the specification yet. Every figure below is from the schematic
-(junction areas and estimated wire loads), at the named bench and corner, from
-`signoff sim signoff/rampex.toml BENCH --corner tt`.
+Every block is transistor level (cells/, one hand-written SPICE subcircuit a block; cells/rampex.spice is
+the top, wiring only). The four-loop exponential core is drawn (layout/expcore.py, klayout.db) and signed
+off for DRC, LVS and extraction in signoff/expcore.toml; the whole circuit still simulates its schematic
+(listed). The gain law misses its 0.7 dB row at every corner: three recorded attempts (doc/failures.md)
+brought it to 1.01 / 1.29 / 1.47 / 2.60 dB at tt / ss_cold / ss_hot / ff_hot with a square-root-domain
+core and a squaring gain cell (cells/next/), which are not in the amplifier yet, since that core's gain at
+x = 0 moves +0.05 to +3.7 dB over the corners. doc/law-budget.md splits the present law by block.
 
-Figures of the whole run `signoff run signoff/rampex.toml` (schematic, every corner; tt, ss_cold,
-ss_hot, ff_hot as in signoff/rampex.limits.toml). Worst over the corners unless a corner is named.
+Figures of the whole sign-off, `make test` as CI runs it (schematic; every corner of
+signoff/rampex.limits.toml: tt, ss_cold, ss_hot, ff_hot; mismatch at tt), worst over the corners unless a
+corner is named. Only **SIGNOFF PASS** is signed off; this run ends SIGNOFF OPEN (every failure listed).
 
 | row (limit) | bench.figure | tt | worst corner | status |
 |---|---|---|---|---|
@@ -46,50 +49,63 @@ ss_hot, ff_hot as in signoff/rampex.limits.toml). Worst over the corners unless 
 | bw_xp2 (>= 8 MHz) | ac.bw_xp2_mhz | 11.8 MHz | 9.59 MHz (ss_hot) | met |
 | stability (<= 1 dB) | ac.peak_db | 0 dB | 0 dB | met |
 | thd (<= -40 dB, tt) | thd.thd_db | -54.0 dB | - | met |
-| settle_up (<= 2 us) | step.settle_up_us | 1.35 us | 1.59 us (ff_hot) | met |
-| settle_down (<= 2 us) | step.settle_down_us | 1.65 us | 1.99 us (ss_hot) | met (no margin) |
+| settle_up (<= 2 us) | step.settle_up_us | 1.35 us | 1.61 us (ff_hot) | met |
+| settle_down (<= 2 us) | step.settle_down_us | 1.60 us | 1.94 us (ss_hot) | met (little margin) |
 | power (<= 1.5 mW, tt) | power.supply_mw | 1.20 mW | - | met |
 | startup (<= 20 us) | startup.time_us | 13.2 us | 14.4 us (ss_cold) | met |
 | model (<= 0.3 dB) | model.agree_db | not built | - | pending |
-| squarer_match (own row, <= 0.0077 Iref) | blk_polysyn.err_d1, 30 samples | up to 0.49 Iref | - | missed, pending |
+| squarer_match (own row, <= 0.0077 Iref) | blk_polysyn.err_d1, 30 samples | 0.015-0.49 Iref | - | missed, pending (out of reach with this squarer) |
 | cm_match (own row, 0.6-1.2 V) | blk_gaincell.vcm_xp2, 30 samples | 0.870-0.903 V | - | met |
+| law_mismatch (own row, <= 0.7 dB) | lawmm.law_err_db, 30 samples | 0.97-4.29 dB | - | missed, pending |
 | range_34 (stretch, >= 34 dB) | law.range_db | 20.5 dB | 17.4 dB (ff_hot) | missed (gates nothing) |
 | gain_sigma (stretch, <= 0.3 dB) | gain0.gain_db, 30 samples | sigma 0.99 dB | - | missed (gates nothing) |
+| core_law (expcore.toml, <= 0.7 dB) | core.law_err_db, extracted core | - | 1.91-4.18 dB over the corners | missed, pending |
 
-Gain at x = -2, 0, +2 (ac, tt, 100 kHz): -14.0, 0.0, +14.2 dB, against -16.5, 0, +16.5 dB of the
-Pade law: the law is compressed.
+The step bench also prints the wrong-way excursion after each step (review R19): 1.95 / 4.17 dB up /
+down at tt, up to 2.08 / 4.47 dB (ff_hot). The drawn core: 316 devices, 0.118 mm2, zero DRC errors, LVS
+matched, both planted faults caught (a dummy on a signal in the layout, one unit too many in the core's
+output copy).
 
 Rows not met, and parts not built yet, are listed in signoff/pending with their figures and reasons;
-doc/review.md answers the design-review findings, doc/failures.md keeps each design failure.
+doc/review.md answers the design-review findings, doc/failures.md keeps each design failure and the law's
+recorded attempts, doc/law-budget.md each block's share of the law.
 
 ## Tools
 
 - `signoff`, the project's sign-off command, installed on the machine (see `signoff help`). It runs the
-  benches at the corners of signoff/rampex.limits.toml and holds each figure to the specification. Its
-  last line is the verdict: only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means every failure is on
-  the pending list).
-- ngspice 45 and the sky130A kit under PDK_ROOT; Python 3 with numpy, scipy, matplotlib and pytest.
+  benches at the corners of signoff/rampex.limits.toml and signoff/expcore.limits.toml, checks the drawn
+  core (DRC, LVS, extraction) and holds each figure to the specification. Its last line is the verdict:
+  only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means every failure is on the pending list).
+- ngspice 45, Magic, netgen, KLayout with its Python module ($PYTHON_EXE) and the sky130A kit under
+  PDK_ROOT; Python 3 with numpy, scipy, matplotlib and pytest.
 
 ## Commands
 
-- Main job, every top-level bench at the typical corner, printing each figure and the table
-  (build/signoff/rampex.sim.BENCH/spec/table.md):
+- Main job, every top-level bench at the typical corner side by side, printing each figure and the whole
+  table (fails only when a bench cannot run):
 
       make table
 
-- Tests (the measurement code's pytest, then the whole sign-off at every corner and mismatch), as CI
-  runs them:
+- Tests (the measurement code's pytest, then the whole sign-off of signoff/rampex.toml and
+  signoff/expcore.toml), as CI runs them:
 
       make test
 
-- One bench at one corner while designing: `signoff sim signoff/rampex.toml law --corner ss_cold`;
-  every block bench at a corner: `make blocks CORNER=ff_hot`.
+- While designing: one bench at one corner, `signoff sim signoff/rampex.toml law --corner ss_cold`; every
+  block bench at a corner, `make blocks CORNER=ff_hot`; the layout, `make layout` (and `make layout-png`);
+  outside CI, `make budget` (doc/law-budget.md) and `make crossings` (doc/crossings.md).
 
 ## Layout of the repository
 
-- cells/: the six leaf cells and the top; doc/conventions.md: ports, devices, wire loads.
-- benches/: the top-level decks (law, ac, thd, step, power, startup, func, gain0), their harness and
-  Python post steps; benches/blocks/: one block bench a cell.
-- rampex/: the numpy Pade reference (pade.py) and the measurements (law, range, settling, THD).
-- signoff/: the configuration, the locked limits (an equal copy) and the pending list.
-- tests/: pytest of the reference and the measurements.
+- cells/: the six leaf cells and the top; cells/next/: the next forms of v2i, polysyn, expcore and the
+  gain cell (attempts (a) and (c) of the law), with benches/next/ and records/next.toml, not in the
+  amplifier yet; doc/conventions.md: ports, devices, wire loads.
+- benches/: the top-level decks (law, ac, thd, step, power, startup, func, gain0), the law budget
+  (budget), the mismatch law (lawmm), the drawn core's bench (core), their stimulus, harness, probed top
+  and Python post steps; benches/blocks/: one block bench a cell.
+- layout/expcore.py: the drawn core; records/: scripts and configurations of runs outside CI (the law
+  budget table, the layout picture, the crossings).
+- rampex/: the numpy Pade reference (pade.py), the measurements (law, range, settling, wrong-way
+  excursion, THD) and the law budget's split (budget.py).
+- signoff/: the configurations, the locked limits (equal copies) and the pending list.
+- tests/: pytest of the reference and the measurements; tests/faults/: the planted faults' patches.
