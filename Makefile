@@ -54,10 +54,13 @@ budget:
 	signoff sim $(CONFIG) budget --corner tt,ss_cold,ss_hot,ff_hot; \
 	$(PYTHON) records/budget_table.py build/signoff/rampex.sim.budget/spec/budget doc/law-budget.md
 
-# outside CI: every block bench at the crossings of records/crossings.toml (figures to doc/crossings.md)
+# outside CI: every block bench at the four corners and at the crossings of records/crossings.toml,
+# tabulated into doc/crossings.md
 CROSSINGS := ss_cold_typ_rc,ff_hot_low_vdd,ss_rc_low,ff_rc_high
 crossings:
-	signoff sim records/crossings.toml $(BLOCKS) --corner $(CROSSINGS)
+	signoff sim $(CONFIG) $(BLOCKS) --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/std_blocks; \
+	signoff sim records/crossings.toml $(BLOCKS) --corner $(CROSSINGS) --out build/crossings; \
+	$(PYTHON) records/crossings_table.py build/std_blocks build/crossings doc/crossings.md
 
 clean:
 	rm -rf build .pytest_cache
