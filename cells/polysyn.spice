@@ -10,6 +10,11 @@
 * Ix^2/(32 Iref) = 3 Y-units, and 16 Y-units make S. Over |x| <= 2, Ia and Ib span 1.125..3.125 Iref.
 * The grounded pair sits on a rail r ~ 0.25 V (a (4/3) ixp sink and a res_high_po); the rail cancels.
 * Both follower loops are compensated by MOS capacitors at vf and v3.
+* Figures (blk_polysyn, schematic, tt / ss_cold / ss_hot / ff_hot): err_d1 0.021 / 0.023 / 0.039 /
+* 0.029 Iref (0.0077 is the 0.10 dB share; open); each follower loop's step overshoot 5.3% or less at
+* x = -2.6, -2, +2, +2.6, settling 0.39-1.24 us; at x = 0 loop f, whose Y units carry almost nothing, creeps
+* (26-45% overshoot, 2.9-3.1 us); least_room_v 0.072 / 0.055 / -0.032 / -0.046 V (input cascodes at low
+* input current, hot corners; open). Under mismatch (30 samples, tt) err_d1 spans 0.015-0.47 Iref.
 * Units: um (kit scale). ad = as = 0.29 W, pd = ps = 2 (W + 0.29). No m=: ratios are unit counts.
 .subckt polysyn ixp ixn ib n1 d1 n2 d2 vdd vss
 * ---- input diodes: nfet unit 4.2/12 (W*L = 50 um2 for matching; W/L 0.35 keeps the unit in strong
@@ -45,8 +50,9 @@ XMB3 vcn pib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 XMB4 vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * one ib unit: Iref/2 out of the vcp diode
 XMB5 vcp ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
-* vcp diode: 2/2 at Iref/2 takes about Vsg(cascode) + 0.17 V
-XMB6 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vcp diode: 2.6/2 at Iref/2 takes about Vsg(cascode) + 0.15 V (2/2 left the B cascode into vf 0.037 V
+* of room at ss_cold, x = 2.3; blk_polysyn)
+XMB6 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=2 ad=0.754 as=0.754 pd=5.78 ps=5.78
 * ---- squarer loop, four loop units (L = 17 for the square law and a small channel-length error;
 * ---- W*L = 196 um2 for the loop offset; W/L 0.68 keeps the overdrive >= 0.28 V at the least current,
 * ---- 1.13 Iref, at ff_hot and Vgs <= 1.06 V at the largest, 3.3 Iref, at ss_cold)
@@ -149,10 +155,16 @@ XMSF3 vdd v3 vt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 
 XMSB3 vt ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * sink of p: 120/1, weak inversion, saturated from ~0.1 V
 XMT p vt vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-* ---- compensation: MOS capacitors (kit nfet, gate on the node, channel at vss) make the two
-* ---- high-impedance feedback nodes vf and v3 the dominant poles of the follower loops
-XCF vss vf vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XC3 vss v3 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ---- compensation: MOS capacitors (kit nfet 20/20, gate on the node, channel at vss, about 3.4 pF)
+* ---- make the two high-impedance feedback nodes vf and v3 the dominant poles of the follower loops;
+* ---- each in series with res_high_po 1/40 (about 13 kOhm), a zero near 3.5 MHz that takes back the
+* ---- phase of the follower, mirror and loop-gate poles (2-6 MHz). Without it the loop f rings at x = -2
+* ---- (blk_polysyn, tt: settle_f_xm2_us above 3.7); 1/75 and 1/150 put the zero too low and ring at
+* ---- x <= -2; 1/40 keeps the overshoot of both loops at or under 5% at x = -2.6, -2, +2, +2.6 (tt).
+XCF vss cfz vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRCF vf cfz vss sky130_fd_pr__res_high_po w=1 l=40
+XC3 vss c3z vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRC3 v3 c3z vss sky130_fd_pr__res_high_po w=1 l=40
 * ---- outputs, each a wide-swing cascoded pfet_01v8 mirror, 2 units : 2 units
 * n1 = (2/3) ixp: 4 ixp units; a 1-unit copy sources ixp/3 into the d1 diode
 XNN1p1 nm_N1 ixp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
@@ -272,5 +284,31 @@ Cw_pd1g pd1g vss 2f
 Cw_xpd xpd vss 2f
 Cw_xnd xnd vss 2f
 Cw_v3 v3 vss 2f
+Cw_cfz cfz vss 2f
+Cw_c3z c3z vss 2f
+Cw_nm_B nm_B vss 2f
+Cw_nm_D1 nm_D1 vss 2f
+Cw_nm_D2 nm_D2 vss 2f
+Cw_nm_J nm_J vss 2f
+Cw_nm_N1 nm_N1 vss 2f
+Cw_nm_N2 nm_N2 vss 2f
+Cw_nm_Q nm_Q vss 2f
+Cw_pm_B pm_B vss 2f
+Cw_pm_B4 pm_B4 vss 2f
+Cw_pm_BF pm_BF vss 2f
+Cw_pm_D1 pm_D1 vss 2f
+Cw_pm_D1o pm_D1o vss 2f
+Cw_pm_D2 pm_D2 vss 2f
+Cw_pm_D2h pm_D2h vss 2f
+Cw_pm_D2o pm_D2o vss 2f
+Cw_pm_J pm_J vss 2f
+Cw_pm_JA pm_JA vss 2f
+Cw_pm_N1 pm_N1 vss 2f
+Cw_pm_N1h pm_N1h vss 2f
+Cw_pm_N1o pm_N1o vss 2f
+Cw_pm_N2 pm_N2 vss 2f
+Cw_pm_N2o pm_N2o vss 2f
+Cw_pm_Q pm_Q vss 2f
+Cw_pm_QB pm_QB vss 2f
 Cw_vt vt vss 2f
 .ends polysyn

@@ -3,8 +3,15 @@ RAMPEX block bench: polysyn
 * step, and prints: each polynomial's largest error over |x| <= 2 as a share of Iref (err_n1, err_d1,
 * err_n2, err_d2), the four outputs at x = -2, 0, +2 in units of Iref, the squarer's four loop devices'
 * overdrive Vgs - Vth at x = -2, 0, +2 (V), the least Vds - Vdsat over the loop, mirror, cascode and
-* follower devices at x = -2, +2 (minvdsat_xm2, minvdsat_xp2) and at x = -2.3, +2.3, and the cell's vdd
+* follower devices at x = -2, +2 (minvdsat_xm2, minvdsat_xp2) and at x = -2.3, +2.3, the least of them
+* over every step of abs(x) <= 2.3 (least_room_v, with an echo naming the device), and the cell's vdd
 * current at x = 0 and +2 (uA). x is taken from the currents delivered into the cell.
+* Stability of the squarer's two follower loops (f: vf -> vs, 3: v3 -> vt): at x = -2.6, -2, 0, +2, +2.6
+* a transient from the operating point with a step of x by +0.02 (50 nA more into ixp, 50 nA less into
+* ixn) at 200 ns, 4 us long; each loop's follower output (vs, vt) is read for its overshoot beyond its
+* final value, in percent of its step (overshoot_<loop>_<point>_pct, 0 for a monotonic response), and
+* for the time after the step at which it last leaves a 5% band about its final value
+* (settle_<loop>_<point>_us). Points: xm26, xm2, x0, xp2, xp26.
 * Every figure comes from an op point that is solved afresh (all plots destroyed first), so a failed
 * solution stops the deck with an error instead of printing an old value. No meas is used.
 * ---- supplies: the cell's own vdd (its current is the block's), a separate one for the bench sources
@@ -18,6 +25,9 @@ Vsxp sxp ixp 0
 Ixn vsrc sxn 7.5u
 Rxn vsrc sxn 10meg
 Vsxn sxn ixn 0
+* small-step sources for the follower loops' step response (0 at DC): x steps by +0.02 at 200 ns
+Istp vsrc sxp dc 0 pulse(0 50n 200n 5n 5n 20u 40u)
+Istn sxn vsrc dc 0 pulse(0 50n 200n 5n 5n 20u 40u)
 Iib vsrc sib 5u
 Rib vsrc sib 10meg
 Vsib sib ib 0
@@ -49,6 +59,9 @@ set ed1 = 0
 set en2 = 0
 set ed2 = 0
 set nbad = 0
+set groom = 10
+set gdev = none
+set gx = none
 foreach xv -2.6 -2.5 -2.4 -2.3 -2.2 -2.1 -2.0 -1.9 -1.8 -1.7 -1.6 -1.5 -1.4 -1.3 -1.2 -1.1 -1.0 -0.9 -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.4 2.5 2.6
   let ipw = iref*(1.5 + $xv/2)
   let inw = iref*(1.5 - $xv/2)
@@ -88,6 +101,25 @@ foreach xv -2.6 -2.5 -2.4 -2.3 -2.2 -2.1 -2.0 -1.9 -1.8 -1.7 -1.6 -1.5 -1.4 -1.3
     end
     if e4 > $ed2
       set ed2 = "$&e4"
+    end
+  end
+  * least room over abs(x) <= 2.3, every step
+  if abs($xv) < 2.301
+    foreach d $nlist
+      let vv = @m.x1.{$d}.m{$nm}[vds] - @m.x1.{$d}.m{$nm}[vdsat]
+      if vv < $groom
+        set groom = "$&vv"
+        set gdev = $d
+        set gx = $xv
+      end
+    end
+    foreach d $plist
+      let vv = abs(@m.x1.{$d}.m{$pm}[vds]) - abs(@m.x1.{$d}.m{$pm}[vdsat])
+      if vv < $groom
+        set groom = "$&vv"
+        set gdev = $d
+        set gx = $xv
+      end
     end
   end
   * named points: outputs, loop overdrive, room, supply current
@@ -159,6 +191,62 @@ foreach xv -2.6 -2.5 -2.4 -2.3 -2.2 -2.1 -2.0 -1.9 -1.8 -1.7 -1.6 -1.5 -1.4 -1.3
       echo "id_$d $&idd"
     end
     echo "v_r_$tag $&v(x1.r) v_p_$tag $&v(x1.p) v_ga_$tag $&v(x1.ga) v_gbl $&v(x1.gbl) v_vf $&v(x1.vf) v_v3 $&v(x1.v3) v_vt $&v(x1.vt) v_vs $&v(x1.vs) vcn $&v(x1.vcn) vcp $&v(x1.vcp) nmj $&v(x1.nm_j) pmja $&v(x1.pm_ja) ixp $&v(ixp) ixn $&v(ixn)"
+  end
+end
+echo "least room over abs(x) <= 2.3 on $gdev at x = $gx"
+echo "least_room_v = $groom"
+* ---- follower loops: small-step transients
+foreach xs -2.6 -2.0 0 2.0 2.6
+  set pt = x0
+  if abs($xs + 2.6) < 0.001
+    set pt = xm26
+  end
+  if abs($xs + 2.0) < 0.001
+    set pt = xm2
+  end
+  if abs($xs - 2.0) < 0.001
+    set pt = xp2
+  end
+  if abs($xs - 2.6) < 0.001
+    set pt = xp26
+  end
+  destroy all
+  let ipw = 5e-6*(1.5 + $xs/2)
+  let inw = 5e-6*(1.5 - $xs/2)
+  alter Ixp dc = $&ipw
+  alter Ixn dc = $&inw
+  alter Iib dc = 5u
+  tran 2n 4u
+  let tt = time
+  let nt = length(tt)
+  if tt[nt - 1] < 3.99e-6
+    echo "transient at $pt stopped early: no figure"
+    quit 1
+  end
+  let post = tt gt 200n
+  * loop f read at vs, loop 3 at vt
+  foreach li 1 2
+    set lname = f
+    let w = v(x1.vs)
+    if $li = 2
+      set lname = 3
+      let w = v(x1.vt)
+    end
+    let w0 = w[0]
+    let wf = w[nt - 1]
+    let dw = wf - w0
+    if abs(dw) < 1e-6
+      echo "no step seen in loop $lname at $pt: no figure"
+      quit 1
+    end
+    let ov = abs(vecmax(post*(w - wf)*dw/abs(dw))/abs(dw)*100)
+    let outb = post*(abs(w - wf) gt 0.05*abs(dw))
+    let ts = (vecmax(outb*tt) - 200n)*1e6
+    if ts < 0
+      let ts = 0
+    end
+    echo "overshoot_{$lname}_{$pt}_pct = $&ov"
+    echo "settle_{$lname}_{$pt}_us = $&ts"
   end
 end
 echo "err_n1 = $en1"

@@ -97,7 +97,7 @@ recorded attempts, doc/law-budget.md each block's share of the law.
 
 ## Layout of the repository
 
-- cells/: the six leaf cells and the top; cells/next/: the next forms of v2i, polysyn, expcore and the
+- cells/: the six leaf cells and the top; cells/next/: the next forms of v2i, expcore and the
   gain cell (attempts (a) and (c) of the law), with benches/next/ and records/next.toml, not in the
   amplifier yet; doc/conventions.md: ports, devices, wire loads.
 - benches/: the top-level decks (law, ac, thd, step, power, startup, func, gain0), the law budget

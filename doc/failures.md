@@ -67,8 +67,9 @@ The next converter (cells/next/v2i.spice, attempt (a), not in the amplifier yet:
 - Open: input cascodes short of room at ss_hot and ff_hot at |x| = 2 (-0.004, -0.022 V); sigma of d1 at
   x = +2 about 23% of its value under mismatch (30 samples, tt, first cut).
 
-The next synthesiser (cells/next/polysyn.spice, attempt (a), not in the amplifier yet: with the next
-converter it moves settle_down to 2.02 us at ss_hot):
+The synthesiser's second cut (in the amplifier; its DC figures as before: budget bench polysyn share
+-0.09 / -0.13 dB at x = -2 / +2 at tt, -0.49 / +0.17 dB at ss_hot; step.settle_down_us 1.96 us at
+ss_hot with it, 2.02 us with the next converter as well):
 - **Follower loop rang at x <= -2** (review R18; a 1 mV control nudge grew into a 6.5 MHz ring in the
   whole circuit at tt): poles at 2-6 MHz (the follower into 38 Y-unit gates, mirrors, loop gates) too near
   the crossover. Fix: a res_high_po 1/40 (about 13 kOhm) in series with each compensation capacitor
@@ -239,8 +240,9 @@ budget bench (doc/law-budget.md).
   they stand (polysyn notes above), with the four-loop core and the weak-inversion gain cell: law 2.27 /
   3.30 / 4.54 / 2.52 dB, range 22.4 / 18.2 / 22.2 / 20.7 dB (whole sign-off run of that circuit, schematic,
   a private copy). The v2i's share goes (budget: 0.34 dB at tt, 0.61 dB at ff_hot before); the core's
-  stays. And the step row is lost: settle_down 2.02 us at ss_hot (2.00 us with the new v2i alone, 1.94 us
-  with neither), so neither block is in the amplifier yet. The gain cell's density ratio (R17) is taken
+  stays. And the step row is lost: settle_down 2.02 us at ss_hot (2.00 us with the new v2i alone, 1.96 us
+  with the new polysyn alone, 1.94 us with neither), so the new v2i is not in the amplifier yet; the
+  polysyn is (step bench at ss_hot, schematic). The gain cell's density ratio (R17) is taken
   out in attempt (c).
 - **Attempt (b): loop devices with the body on the source** (isolated p-wells), present core, Pade
   coefficients: law 2.71 / 3.49 / 4.04 / 2.64 dB, range 21.0 / 18.4 / 21.1 / 17.3 dB (law bench, four
