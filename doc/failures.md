@@ -119,6 +119,12 @@ ss_hot with it, 2.02 us with the next converter as well):
   pair of the divider puts a device in moderate inversion at each end, and the condition
   GM(Iexp, GM2) = W amplifies loop errors about 6.7x at |x| = 2. Headroom at ss_hot (loop Vgs 1.22 V).
   A down step in transient stalled the core in a wrong state in a private deck (open).
+- **Loops poorly damped** (blk_expcore_loops, a 1% step of n2 or d1 at x = -2.6..+2.6, four corners):
+  the current read in GM1's C device passes its new value by up to 48%, W's by up to 223%, the divider's
+  output by up to 341% (x = -2.6, ss_cold) of the step. These figures carry the loops' subtracted inputs,
+  which move at once, as well as the loops' own response, so they are no phase margin; the second pass
+  of the square-root-domain core (below) found the same cause (a fast feed-forward of the subtracted
+  copies against a slower loop) and matched delays for it. Open for this core.
 
 ### The square-root-domain core (cells/next/expcore.spice; attempt (c), not in the amplifier yet)
 - **pfet copies 3% high** (tt, x = +2): the 16/4 mirror at 0.13 V of Vsd against 0.21 V of Vdsat. Fix:
