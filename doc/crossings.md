@@ -12,9 +12,9 @@ ff_rc_high (ff, 1.98 V, -40 C, passives high). The cells are those of the amplif
 | bias | copy_err_pct: copy error of the Iref copies, % | 0.03662 | 0.01817 | 0.02918 | 0.3003 | 0.01817 | 0.2716 | 0.02918 | 0.0611 |
 | v2i | x_at_vmax: x at +0.45 V of control (the law bench needs 2 or more) | 2.539 | 2.456 | 2.309 | 2.596 | 2.527 | 2.561 | 2.542 | 2.515 |
 | v2i | room_vmax_v: least tail and pair room at the control's end, V | 0.2273 | 0.1044 | 0.2065 | 0.2913 | 0.1002 | 0.29 | 0.1913 | 0.1994 |
-| polysyn | d1_xp2: d1/Iref at x = +2 (Pade: 0.333) | 0.3455 | 0.3558 | 0.3171 | 0.3233 | 0.3563 | 0.3251 | 0.317 | 0.3647 |
-| polysyn | n2_xm2: n2/Iref at x = -2 (Pade: 0.333) | 0.3264 | 0.3389 | 0.2927 | 0.3015 | 0.3404 | 0.3029 | 0.2968 | 0.346 |
-| polysyn | minvdsat_xm23: least Vds - Vdsat at x = -2.3, V | 0.07215 | 0.03799 | -0.03203 | -0.04586 | 0.03787 | -0.04191 | -0.03203 | 0.07088 |
+| polysyn | err_d1: largest d1 error over abs(x) <= 2, Iref (0.10 dB share: 0.0077) | 0.02074 | 0.02331 | 0.03949 | 0.02852 | 0.02371 | 0.02833 | 0.03554 | 0.03152 |
+| polysyn | err_n2: largest n2 error over abs(x) <= 2, Iref | 0.02085 | 0.02204 | 0.04022 | 0.03183 | 0.02244 | 0.03031 | 0.03625 | 0.03505 |
+| polysyn | least_room_v: least Vds - Vdsat over abs(x) <= 2.3, V | 0.07215 | 0.05461 | -0.03203 | -0.04586 | 0.05458 | -0.04191 | -0.03203 | 0.07088 |
 | expcore | core_err_db: core's law error against the Pade product, dB | 1.873 | 2.213 | 4.205 | 2.509 | 2.213 | 3.283 | 4.205 | 3.041 |
 | expcore | iexp_xp2: Iexp/Iref at x = +2 (Pade: 6.71) | 5.897 | 5.199 | 4.134 | 5.926 | 5.199 | 4.597 | 4.134 | 6.84 |
 | expcore | room_min_xp2: least Vds - Vdsat at x = +2, V | -0.1237 | -0.08319 | -0.1213 | -0.1546 | -0.08319 | -0.1521 | -0.1213 | -0.1528 |

@@ -286,7 +286,7 @@ budget bench (doc/law-budget.md).
 Each block's bench once at the four crossings of records/crossings.toml beside the four sign-off corners
 (doc/crossings.md, `make crossings`, schematic). No block stops working at a crossing: every operating
 point converged, the v2i still reaches x = 2.5 at 0.45 V, the gain cell's common mode stays in
-0.76-0.97 V. What the crossings show is what the corners show: the four-loop core's law (core_err_db
+0.76-0.97 V. What the crossings show is what the corners show (the table is of the amplifier as built, with the compensated polysyn): the four-loop core's law (core_err_db
 3.28 dB at ff_hot_low_vdd, 4.21 dB at ss_rc_low, Iexp at x = +2 down to 4.13 Iref against 6.71) and its
 copies' room (-0.08 to -0.15 V at x = +2), and the polysyn's input cascodes out of room at the hot
 crossings (-0.042 V at ff_hot_low_vdd, -0.032 V at ss_rc_low), each listed in signoff/pending. The
