@@ -49,20 +49,20 @@ corner is named. Only **SIGNOFF PASS** is signed off; this run ends SIGNOFF OPEN
 | bw_xp2 (>= 8 MHz) | ac.bw_xp2_mhz | 11.8 MHz | 9.59 MHz (ss_hot) | met |
 | stability (<= 1 dB) | ac.peak_db | 0 dB | 0 dB | met |
 | thd (<= -40 dB, tt) | thd.thd_db | -54.0 dB | - | met |
-| settle_up (<= 2 us) | step.settle_up_us | 1.35 us | 1.61 us (ff_hot) | met |
-| settle_down (<= 2 us) | step.settle_down_us | 1.60 us | 1.94 us (ss_hot) | met (little margin) |
+| settle_up (<= 2 us) | step.settle_up_us | 1.30 us | 1.58 us (ff_hot) | met |
+| settle_down (<= 2 us) | step.settle_down_us | 1.62 us | 1.96 us (ss_hot) | met (little margin) |
 | power (<= 1.5 mW, tt) | power.supply_mw | 1.20 mW | - | met |
-| startup (<= 20 us) | startup.time_us | 13.2 us | 14.4 us (ss_cold) | met |
+| startup (<= 20 us) | startup.time_us | 12.7 us | 14.0 us (ss_cold) | met |
 | model (<= 0.3 dB) | model.agree_db | not built | - | pending |
-| squarer_match (own row, <= 0.0077 Iref) | blk_polysyn.err_d1, 30 samples | 0.015-0.49 Iref | - | missed, pending (out of reach with this squarer) |
+| squarer_match (own row, <= 0.0077 Iref) | blk_polysyn.err_d1, 30 samples | 0.015-0.47 Iref | - | missed, pending (out of reach with this squarer) |
 | cm_match (own row, 0.6-1.2 V) | blk_gaincell.vcm_xp2, 30 samples | 0.870-0.903 V | - | met |
-| law_mismatch (own row, <= 0.7 dB) | lawmm.law_err_db, 30 samples | 0.97-4.29 dB | - | missed, pending |
+| law_mismatch (own row, <= 0.7 dB) | lawmm.law_err_db, 30 samples | 1.17-5.09 dB | - | missed, pending |
 | range_34 (stretch, >= 34 dB) | law.range_db | 20.5 dB | 17.4 dB (ff_hot) | missed (gates nothing) |
-| gain_sigma (stretch, <= 0.3 dB) | gain0.gain_db, 30 samples | sigma 0.99 dB | - | missed (gates nothing) |
+| gain_sigma (stretch, <= 0.3 dB) | gain0.gain_db, 30 samples | sigma 1.01 dB | - | missed (gates nothing) |
 | core_law (expcore.toml, <= 0.7 dB) | core.law_err_db, extracted core | - | 1.91-4.18 dB over the corners | missed, pending |
 
-The step bench also prints the wrong-way excursion after each step (review R19): 1.95 / 4.17 dB up /
-down at tt, up to 2.08 / 4.47 dB (ff_hot). The drawn core: 316 devices, 0.118 mm2, zero DRC errors, LVS
+The step bench also prints the wrong-way excursion after each step (review R19): 1.94 / 4.15 dB up /
+down at tt, up to 2.07 / 4.46 dB (ff_hot). The drawn core: 316 devices, 0.118 mm2, zero DRC errors, LVS
 matched, both planted faults caught (a dummy on a signal in the layout, one unit too many in the core's
 output copy).
 
