@@ -62,9 +62,9 @@ corner is named. Only **SIGNOFF PASS** is signed off; this run ends SIGNOFF OPEN
 | core_law (expcore.toml, <= 0.7 dB) | core.law_err_db, extracted core | - | 1.91-4.18 dB over the corners | missed, pending |
 
 The step bench also prints the wrong-way excursion after each step (review R19): 1.94 / 4.15 dB up /
-down at tt, up to 2.07 / 4.46 dB (ff_hot). The drawn core: 316 devices, 0.118 mm2, zero DRC errors, LVS
-matched, both planted faults caught (a dummy on a signal in the layout, one unit too many in the core's
-output copy).
+down at tt, up to 2.07 / 4.46 dB (ff_hot). The drawn core (doc/expcore_layout.png, made by records/layout_png.py): 316
+devices, 0.118 mm2, zero DRC errors, LVS matched, extracted; both planted faults caught (a dummy on a
+signal in the layout, one unit too many in the core's output copy).
 
 Rows not met, and parts not built yet, are listed in signoff/pending with their figures and reasons;
 doc/review.md answers the design-review findings, doc/failures.md keeps each design failure and the law's
