@@ -12,7 +12,7 @@
 * output at 0.2 Iref or more, short of the Pade pole at x = 3.
 * nfet copies are counts of one unit, 5/5 at 0.1 Iref (W*L = 25 um2; near weak inversion, Vdsat about
 * 0.06 V), at one L. The reference is a diode on a diode (units at g0, cascode diode 300/6 above them,
-* port ib 0.79-1.08 V, above the 0.85 V input window of docs/conventions.md: the bias cell's ib_v2i
+* port ib 0.79-1.08 V, above the 0.85 V input window of doc/conventions.md: the bias cell's ib_v2i
 * output keeps 0.13 V of room at ss_cold in an operating point of bias and v2i, the blk_v2i circuit);
 * the A copy repeats it with its cascode's gate on ib, so its units sit at g0's drain voltage exactly.
 * The half-copy nfet mirrors are low-voltage cascoded from vcn, diode and copy alike.
