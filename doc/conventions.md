@@ -45,3 +45,12 @@ The rules every RAMPEX cell keeps, so that blocks drawn apart join without chang
 - Figures are printed as `name = number`. Every `meas` used is tested for failure before it is printed.
 - A block bench feeds each current input from the preceding cell where it exists, or else from a bench
   current source with 10 MOhm in parallel; each output is loaded by its next stage's input.
+
+## The next forms (cells/next/)
+- expcore (square-root domain): ports n1 d1 n2 d2 ib ih vdd vss; ih sources H = sqrt(Iexp Iref).
+  Its loop devices (nfet_01v8_lvt, L = 19 um) have their bodies on their sources, each in its own
+  isolated p-well (deep n-well; layout/expcore.py draws them so); every other NMOS body stays on vss.
+- gaincell (squaring): ports isp isn ih ib voutp voutn vdd vss; k = (H/Iref)^2.
+- v2i: the same ports; its ib port sits at 0.79-1.08 V, above the 0.85 V input window above.
+- The top joins them by renaming the core-to-gain-cell net iexp to ih (cells/rampex.spice), and the law
+  budget bench then takes the core's exponential as (Icore/Iref)^2 (benches/budget.py --core-power 2).
