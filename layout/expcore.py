@@ -1,10 +1,13 @@
 """Layout of RAMPEX's exponential core (cells/expcore.spice), drawn with klayout.db alone.
 
 Reads the core's netlist (the schematic is the one source of the devices and their nets), draws every
-MOS as one finger in rows, and wires each net on tracks:
-  - loop devices (nfet_01v8_lvt, L = 19 um) in rows of their own, each loop's units interleaved about
-    one centre (LOOP_ROWS), a dummy unit with every terminal on vss at each end of a row, the row inside
-    a p-tap guard ring;
+MOS in rows (one finger, or equal fingers where wider than WMAX), and wires each net on tracks:
+  - loop devices (nfet_01v8_lvt, L = 19 um) in rows of their own with a dummy unit at each end of a row.
+    Where their bodies are on their sources (the square-root-domain core), each loop has a row: its
+    devices split in two fingers placed A B C D D C B A about the row's centre, each finger in its own
+    isolated p-well with a p tap on each side, under one deep n-well. Where their bodies are on vss (the
+    four-loop core in the amplifier), the units stand in netlist order inside a p-tap guard ring: not
+    yet interleaved about each loop's centre;
   - every other nfet in rows inside a p-tap guard ring, every pfet in rows inside an n-well with an
     n-tap ring on vdd;
   - each terminal rises on metal 2 into the channel above its row, where each net of that row has one

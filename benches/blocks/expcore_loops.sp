@@ -51,65 +51,65 @@ reset
 save all @m.xdut.xc1a.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcwa.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xc2a.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xaxa.xm.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 2n 7u 0 2n
 let i_gm1 = @m.xdut.xc1a.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_gm1 at=0.99u
-meas tran af avg i_gm1 from=3.5u to=4u
-meas tran amx max i_gm1 from=1u to=4u
-meas tran amn min i_gm1 from=1u to=4u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_gm1 find i_gm1 at=0.99u
+meas tran af_gm1 avg i_gm1 from=3.5u to=4u
+meas tran amx_gm1 max i_gm1 from=1u to=4u
+meas tran amn_gm1 min i_gm1 from=1u to=4u
+let dstep_gm1 = af_gm1 - a0_gm1
+let os_gm1 = (amx_gm1 - af_gm1)/dstep_gm1
+if dstep_gm1 lt 0
+  let os_gm1 = (af_gm1 - amn_gm1)/(-dstep_gm1)
 end
-if os lt 0
-  let os = 0
+if os_gm1 lt 0
+  let os_gm1 = 0
 end
-let ospct = 100*os
-echo "overshoot_gm1_xm26_pct = $&ospct"
+let ospct_gm1 = 100*os_gm1
+echo "overshoot_gm1_xm26_pct = $&ospct_gm1"
 let i_w = @m.xdut.xcwa.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_w at=0.99u
-meas tran af avg i_w from=3.5u to=4u
-meas tran amx max i_w from=1u to=4u
-meas tran amn min i_w from=1u to=4u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_w find i_w at=0.99u
+meas tran af_w avg i_w from=3.5u to=4u
+meas tran amx_w max i_w from=1u to=4u
+meas tran amn_w min i_w from=1u to=4u
+let dstep_w = af_w - a0_w
+let os_w = (amx_w - af_w)/dstep_w
+if dstep_w lt 0
+  let os_w = (af_w - amn_w)/(-dstep_w)
 end
-if os lt 0
-  let os = 0
+if os_w lt 0
+  let os_w = 0
 end
-let ospct = 100*os
-echo "overshoot_w_xm26_pct = $&ospct"
+let ospct_w = 100*os_w
+echo "overshoot_w_xm26_pct = $&ospct_w"
 let i_gm2 = @m.xdut.xc2a.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_gm2 at=3.99u
-meas tran af avg i_gm2 from=6.5u to=7u
-meas tran amx max i_gm2 from=4u to=7u
-meas tran amn min i_gm2 from=4u to=7u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_gm2 find i_gm2 at=3.99u
+meas tran af_gm2 avg i_gm2 from=6.5u to=7u
+meas tran amx_gm2 max i_gm2 from=4u to=7u
+meas tran amn_gm2 min i_gm2 from=4u to=7u
+let dstep_gm2 = af_gm2 - a0_gm2
+let os_gm2 = (amx_gm2 - af_gm2)/dstep_gm2
+if dstep_gm2 lt 0
+  let os_gm2 = (af_gm2 - amn_gm2)/(-dstep_gm2)
 end
-if os lt 0
-  let os = 0
+if os_gm2 lt 0
+  let os_gm2 = 0
 end
-let ospct = 100*os
-echo "overshoot_gm2_xm26_pct = $&ospct"
+let ospct_gm2 = 100*os_gm2
+echo "overshoot_gm2_xm26_pct = $&ospct_gm2"
 let i_div = @m.xdut.xaxa.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_div at=3.99u
-meas tran af avg i_div from=6.5u to=7u
-meas tran amx max i_div from=4u to=7u
-meas tran amn min i_div from=4u to=7u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_div find i_div at=3.99u
+meas tran af_div avg i_div from=6.5u to=7u
+meas tran amx_div max i_div from=4u to=7u
+meas tran amn_div min i_div from=4u to=7u
+let dstep_div = af_div - a0_div
+let os_div = (amx_div - af_div)/dstep_div
+if dstep_div lt 0
+  let os_div = (af_div - amn_div)/(-dstep_div)
 end
-if os lt 0
-  let os = 0
+if os_div lt 0
+  let os_div = 0
 end
-let ospct = 100*os
-echo "overshoot_div_xm26_pct = $&ospct"
+let ospct_div = 100*os_div
+echo "overshoot_div_xm26_pct = $&ospct_div"
 meas tran rf avg v(xdut.r) from=3.5u to=4u
 meas tran rmx max v(xdut.r) from=1u to=4u
 meas tran rmn min v(xdut.r) from=1u to=4u
@@ -125,65 +125,65 @@ reset
 save all @m.xdut.xc1a.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcwa.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xc2a.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xaxa.xm.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 2n 7u 0 2n
 let i_gm1 = @m.xdut.xc1a.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_gm1 at=0.99u
-meas tran af avg i_gm1 from=3.5u to=4u
-meas tran amx max i_gm1 from=1u to=4u
-meas tran amn min i_gm1 from=1u to=4u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_gm1 find i_gm1 at=0.99u
+meas tran af_gm1 avg i_gm1 from=3.5u to=4u
+meas tran amx_gm1 max i_gm1 from=1u to=4u
+meas tran amn_gm1 min i_gm1 from=1u to=4u
+let dstep_gm1 = af_gm1 - a0_gm1
+let os_gm1 = (amx_gm1 - af_gm1)/dstep_gm1
+if dstep_gm1 lt 0
+  let os_gm1 = (af_gm1 - amn_gm1)/(-dstep_gm1)
 end
-if os lt 0
-  let os = 0
+if os_gm1 lt 0
+  let os_gm1 = 0
 end
-let ospct = 100*os
-echo "overshoot_gm1_xm2_pct = $&ospct"
+let ospct_gm1 = 100*os_gm1
+echo "overshoot_gm1_xm2_pct = $&ospct_gm1"
 let i_w = @m.xdut.xcwa.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_w at=0.99u
-meas tran af avg i_w from=3.5u to=4u
-meas tran amx max i_w from=1u to=4u
-meas tran amn min i_w from=1u to=4u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_w find i_w at=0.99u
+meas tran af_w avg i_w from=3.5u to=4u
+meas tran amx_w max i_w from=1u to=4u
+meas tran amn_w min i_w from=1u to=4u
+let dstep_w = af_w - a0_w
+let os_w = (amx_w - af_w)/dstep_w
+if dstep_w lt 0
+  let os_w = (af_w - amn_w)/(-dstep_w)
 end
-if os lt 0
-  let os = 0
+if os_w lt 0
+  let os_w = 0
 end
-let ospct = 100*os
-echo "overshoot_w_xm2_pct = $&ospct"
+let ospct_w = 100*os_w
+echo "overshoot_w_xm2_pct = $&ospct_w"
 let i_gm2 = @m.xdut.xc2a.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_gm2 at=3.99u
-meas tran af avg i_gm2 from=6.5u to=7u
-meas tran amx max i_gm2 from=4u to=7u
-meas tran amn min i_gm2 from=4u to=7u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_gm2 find i_gm2 at=3.99u
+meas tran af_gm2 avg i_gm2 from=6.5u to=7u
+meas tran amx_gm2 max i_gm2 from=4u to=7u
+meas tran amn_gm2 min i_gm2 from=4u to=7u
+let dstep_gm2 = af_gm2 - a0_gm2
+let os_gm2 = (amx_gm2 - af_gm2)/dstep_gm2
+if dstep_gm2 lt 0
+  let os_gm2 = (af_gm2 - amn_gm2)/(-dstep_gm2)
 end
-if os lt 0
-  let os = 0
+if os_gm2 lt 0
+  let os_gm2 = 0
 end
-let ospct = 100*os
-echo "overshoot_gm2_xm2_pct = $&ospct"
+let ospct_gm2 = 100*os_gm2
+echo "overshoot_gm2_xm2_pct = $&ospct_gm2"
 let i_div = @m.xdut.xaxa.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_div at=3.99u
-meas tran af avg i_div from=6.5u to=7u
-meas tran amx max i_div from=4u to=7u
-meas tran amn min i_div from=4u to=7u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_div find i_div at=3.99u
+meas tran af_div avg i_div from=6.5u to=7u
+meas tran amx_div max i_div from=4u to=7u
+meas tran amn_div min i_div from=4u to=7u
+let dstep_div = af_div - a0_div
+let os_div = (amx_div - af_div)/dstep_div
+if dstep_div lt 0
+  let os_div = (af_div - amn_div)/(-dstep_div)
 end
-if os lt 0
-  let os = 0
+if os_div lt 0
+  let os_div = 0
 end
-let ospct = 100*os
-echo "overshoot_div_xm2_pct = $&ospct"
+let ospct_div = 100*os_div
+echo "overshoot_div_xm2_pct = $&ospct_div"
 meas tran rf avg v(xdut.r) from=3.5u to=4u
 meas tran rmx max v(xdut.r) from=1u to=4u
 meas tran rmn min v(xdut.r) from=1u to=4u
@@ -199,65 +199,65 @@ reset
 save all @m.xdut.xc1a.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcwa.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xc2a.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xaxa.xm.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 2n 7u 0 2n
 let i_gm1 = @m.xdut.xc1a.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_gm1 at=0.99u
-meas tran af avg i_gm1 from=3.5u to=4u
-meas tran amx max i_gm1 from=1u to=4u
-meas tran amn min i_gm1 from=1u to=4u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_gm1 find i_gm1 at=0.99u
+meas tran af_gm1 avg i_gm1 from=3.5u to=4u
+meas tran amx_gm1 max i_gm1 from=1u to=4u
+meas tran amn_gm1 min i_gm1 from=1u to=4u
+let dstep_gm1 = af_gm1 - a0_gm1
+let os_gm1 = (amx_gm1 - af_gm1)/dstep_gm1
+if dstep_gm1 lt 0
+  let os_gm1 = (af_gm1 - amn_gm1)/(-dstep_gm1)
 end
-if os lt 0
-  let os = 0
+if os_gm1 lt 0
+  let os_gm1 = 0
 end
-let ospct = 100*os
-echo "overshoot_gm1_x0_pct = $&ospct"
+let ospct_gm1 = 100*os_gm1
+echo "overshoot_gm1_x0_pct = $&ospct_gm1"
 let i_w = @m.xdut.xcwa.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_w at=0.99u
-meas tran af avg i_w from=3.5u to=4u
-meas tran amx max i_w from=1u to=4u
-meas tran amn min i_w from=1u to=4u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_w find i_w at=0.99u
+meas tran af_w avg i_w from=3.5u to=4u
+meas tran amx_w max i_w from=1u to=4u
+meas tran amn_w min i_w from=1u to=4u
+let dstep_w = af_w - a0_w
+let os_w = (amx_w - af_w)/dstep_w
+if dstep_w lt 0
+  let os_w = (af_w - amn_w)/(-dstep_w)
 end
-if os lt 0
-  let os = 0
+if os_w lt 0
+  let os_w = 0
 end
-let ospct = 100*os
-echo "overshoot_w_x0_pct = $&ospct"
+let ospct_w = 100*os_w
+echo "overshoot_w_x0_pct = $&ospct_w"
 let i_gm2 = @m.xdut.xc2a.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_gm2 at=3.99u
-meas tran af avg i_gm2 from=6.5u to=7u
-meas tran amx max i_gm2 from=4u to=7u
-meas tran amn min i_gm2 from=4u to=7u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_gm2 find i_gm2 at=3.99u
+meas tran af_gm2 avg i_gm2 from=6.5u to=7u
+meas tran amx_gm2 max i_gm2 from=4u to=7u
+meas tran amn_gm2 min i_gm2 from=4u to=7u
+let dstep_gm2 = af_gm2 - a0_gm2
+let os_gm2 = (amx_gm2 - af_gm2)/dstep_gm2
+if dstep_gm2 lt 0
+  let os_gm2 = (af_gm2 - amn_gm2)/(-dstep_gm2)
 end
-if os lt 0
-  let os = 0
+if os_gm2 lt 0
+  let os_gm2 = 0
 end
-let ospct = 100*os
-echo "overshoot_gm2_x0_pct = $&ospct"
+let ospct_gm2 = 100*os_gm2
+echo "overshoot_gm2_x0_pct = $&ospct_gm2"
 let i_div = @m.xdut.xaxa.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_div at=3.99u
-meas tran af avg i_div from=6.5u to=7u
-meas tran amx max i_div from=4u to=7u
-meas tran amn min i_div from=4u to=7u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_div find i_div at=3.99u
+meas tran af_div avg i_div from=6.5u to=7u
+meas tran amx_div max i_div from=4u to=7u
+meas tran amn_div min i_div from=4u to=7u
+let dstep_div = af_div - a0_div
+let os_div = (amx_div - af_div)/dstep_div
+if dstep_div lt 0
+  let os_div = (af_div - amn_div)/(-dstep_div)
 end
-if os lt 0
-  let os = 0
+if os_div lt 0
+  let os_div = 0
 end
-let ospct = 100*os
-echo "overshoot_div_x0_pct = $&ospct"
+let ospct_div = 100*os_div
+echo "overshoot_div_x0_pct = $&ospct_div"
 meas tran rf avg v(xdut.r) from=3.5u to=4u
 meas tran rmx max v(xdut.r) from=1u to=4u
 meas tran rmn min v(xdut.r) from=1u to=4u
@@ -273,65 +273,65 @@ reset
 save all @m.xdut.xc1a.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcwa.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xc2a.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xaxa.xm.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 2n 7u 0 2n
 let i_gm1 = @m.xdut.xc1a.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_gm1 at=0.99u
-meas tran af avg i_gm1 from=3.5u to=4u
-meas tran amx max i_gm1 from=1u to=4u
-meas tran amn min i_gm1 from=1u to=4u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_gm1 find i_gm1 at=0.99u
+meas tran af_gm1 avg i_gm1 from=3.5u to=4u
+meas tran amx_gm1 max i_gm1 from=1u to=4u
+meas tran amn_gm1 min i_gm1 from=1u to=4u
+let dstep_gm1 = af_gm1 - a0_gm1
+let os_gm1 = (amx_gm1 - af_gm1)/dstep_gm1
+if dstep_gm1 lt 0
+  let os_gm1 = (af_gm1 - amn_gm1)/(-dstep_gm1)
 end
-if os lt 0
-  let os = 0
+if os_gm1 lt 0
+  let os_gm1 = 0
 end
-let ospct = 100*os
-echo "overshoot_gm1_xp2_pct = $&ospct"
+let ospct_gm1 = 100*os_gm1
+echo "overshoot_gm1_xp2_pct = $&ospct_gm1"
 let i_w = @m.xdut.xcwa.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_w at=0.99u
-meas tran af avg i_w from=3.5u to=4u
-meas tran amx max i_w from=1u to=4u
-meas tran amn min i_w from=1u to=4u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_w find i_w at=0.99u
+meas tran af_w avg i_w from=3.5u to=4u
+meas tran amx_w max i_w from=1u to=4u
+meas tran amn_w min i_w from=1u to=4u
+let dstep_w = af_w - a0_w
+let os_w = (amx_w - af_w)/dstep_w
+if dstep_w lt 0
+  let os_w = (af_w - amn_w)/(-dstep_w)
 end
-if os lt 0
-  let os = 0
+if os_w lt 0
+  let os_w = 0
 end
-let ospct = 100*os
-echo "overshoot_w_xp2_pct = $&ospct"
+let ospct_w = 100*os_w
+echo "overshoot_w_xp2_pct = $&ospct_w"
 let i_gm2 = @m.xdut.xc2a.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_gm2 at=3.99u
-meas tran af avg i_gm2 from=6.5u to=7u
-meas tran amx max i_gm2 from=4u to=7u
-meas tran amn min i_gm2 from=4u to=7u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_gm2 find i_gm2 at=3.99u
+meas tran af_gm2 avg i_gm2 from=6.5u to=7u
+meas tran amx_gm2 max i_gm2 from=4u to=7u
+meas tran amn_gm2 min i_gm2 from=4u to=7u
+let dstep_gm2 = af_gm2 - a0_gm2
+let os_gm2 = (amx_gm2 - af_gm2)/dstep_gm2
+if dstep_gm2 lt 0
+  let os_gm2 = (af_gm2 - amn_gm2)/(-dstep_gm2)
 end
-if os lt 0
-  let os = 0
+if os_gm2 lt 0
+  let os_gm2 = 0
 end
-let ospct = 100*os
-echo "overshoot_gm2_xp2_pct = $&ospct"
+let ospct_gm2 = 100*os_gm2
+echo "overshoot_gm2_xp2_pct = $&ospct_gm2"
 let i_div = @m.xdut.xaxa.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_div at=3.99u
-meas tran af avg i_div from=6.5u to=7u
-meas tran amx max i_div from=4u to=7u
-meas tran amn min i_div from=4u to=7u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_div find i_div at=3.99u
+meas tran af_div avg i_div from=6.5u to=7u
+meas tran amx_div max i_div from=4u to=7u
+meas tran amn_div min i_div from=4u to=7u
+let dstep_div = af_div - a0_div
+let os_div = (amx_div - af_div)/dstep_div
+if dstep_div lt 0
+  let os_div = (af_div - amn_div)/(-dstep_div)
 end
-if os lt 0
-  let os = 0
+if os_div lt 0
+  let os_div = 0
 end
-let ospct = 100*os
-echo "overshoot_div_xp2_pct = $&ospct"
+let ospct_div = 100*os_div
+echo "overshoot_div_xp2_pct = $&ospct_div"
 meas tran rf avg v(xdut.r) from=3.5u to=4u
 meas tran rmx max v(xdut.r) from=1u to=4u
 meas tran rmn min v(xdut.r) from=1u to=4u
@@ -347,65 +347,65 @@ reset
 save all @m.xdut.xc1a.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcwa.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xc2a.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xaxa.xm.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 2n 7u 0 2n
 let i_gm1 = @m.xdut.xc1a.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_gm1 at=0.99u
-meas tran af avg i_gm1 from=3.5u to=4u
-meas tran amx max i_gm1 from=1u to=4u
-meas tran amn min i_gm1 from=1u to=4u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_gm1 find i_gm1 at=0.99u
+meas tran af_gm1 avg i_gm1 from=3.5u to=4u
+meas tran amx_gm1 max i_gm1 from=1u to=4u
+meas tran amn_gm1 min i_gm1 from=1u to=4u
+let dstep_gm1 = af_gm1 - a0_gm1
+let os_gm1 = (amx_gm1 - af_gm1)/dstep_gm1
+if dstep_gm1 lt 0
+  let os_gm1 = (af_gm1 - amn_gm1)/(-dstep_gm1)
 end
-if os lt 0
-  let os = 0
+if os_gm1 lt 0
+  let os_gm1 = 0
 end
-let ospct = 100*os
-echo "overshoot_gm1_xp26_pct = $&ospct"
+let ospct_gm1 = 100*os_gm1
+echo "overshoot_gm1_xp26_pct = $&ospct_gm1"
 let i_w = @m.xdut.xcwa.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_w at=0.99u
-meas tran af avg i_w from=3.5u to=4u
-meas tran amx max i_w from=1u to=4u
-meas tran amn min i_w from=1u to=4u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_w find i_w at=0.99u
+meas tran af_w avg i_w from=3.5u to=4u
+meas tran amx_w max i_w from=1u to=4u
+meas tran amn_w min i_w from=1u to=4u
+let dstep_w = af_w - a0_w
+let os_w = (amx_w - af_w)/dstep_w
+if dstep_w lt 0
+  let os_w = (af_w - amn_w)/(-dstep_w)
 end
-if os lt 0
-  let os = 0
+if os_w lt 0
+  let os_w = 0
 end
-let ospct = 100*os
-echo "overshoot_w_xp26_pct = $&ospct"
+let ospct_w = 100*os_w
+echo "overshoot_w_xp26_pct = $&ospct_w"
 let i_gm2 = @m.xdut.xc2a.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_gm2 at=3.99u
-meas tran af avg i_gm2 from=6.5u to=7u
-meas tran amx max i_gm2 from=4u to=7u
-meas tran amn min i_gm2 from=4u to=7u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_gm2 find i_gm2 at=3.99u
+meas tran af_gm2 avg i_gm2 from=6.5u to=7u
+meas tran amx_gm2 max i_gm2 from=4u to=7u
+meas tran amn_gm2 min i_gm2 from=4u to=7u
+let dstep_gm2 = af_gm2 - a0_gm2
+let os_gm2 = (amx_gm2 - af_gm2)/dstep_gm2
+if dstep_gm2 lt 0
+  let os_gm2 = (af_gm2 - amn_gm2)/(-dstep_gm2)
 end
-if os lt 0
-  let os = 0
+if os_gm2 lt 0
+  let os_gm2 = 0
 end
-let ospct = 100*os
-echo "overshoot_gm2_xp26_pct = $&ospct"
+let ospct_gm2 = 100*os_gm2
+echo "overshoot_gm2_xp26_pct = $&ospct_gm2"
 let i_div = @m.xdut.xaxa.xm.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran a0 find i_div at=3.99u
-meas tran af avg i_div from=6.5u to=7u
-meas tran amx max i_div from=4u to=7u
-meas tran amn min i_div from=4u to=7u
-let dstep = af - a0
-let os = (amx - af)/dstep
-if dstep lt 0
-  let os = (af - amn)/(-dstep)
+meas tran a0_div find i_div at=3.99u
+meas tran af_div avg i_div from=6.5u to=7u
+meas tran amx_div max i_div from=4u to=7u
+meas tran amn_div min i_div from=4u to=7u
+let dstep_div = af_div - a0_div
+let os_div = (amx_div - af_div)/dstep_div
+if dstep_div lt 0
+  let os_div = (af_div - amn_div)/(-dstep_div)
 end
-if os lt 0
-  let os = 0
+if os_div lt 0
+  let os_div = 0
 end
-let ospct = 100*os
-echo "overshoot_div_xp26_pct = $&ospct"
+let ospct_div = 100*os_div
+echo "overshoot_div_xp26_pct = $&ospct_div"
 meas tran rf avg v(xdut.r) from=3.5u to=4u
 meas tran rmx max v(xdut.r) from=1u to=4u
 meas tran rmn min v(xdut.r) from=1u to=4u
