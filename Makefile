@@ -6,7 +6,7 @@ BLOCKS := blk_bias blk_v2i blk_polysyn blk_polysyn_pm blk_gmtx blk_gaincell blk_
 # the core's block benches read inside the drawn cell: they run on its schematic (signoff/blocks.toml)
 CORE_BLOCKS := blk_expcore blk_expcore_loops blk_expcore_pm
 
-.PHONY: test pytest signoff table blocks corner crossings layout layout-png budget clean
+.PHONY: test pytest signoff table blocks corner crossings layout layout-png budget mismatch-split clean
 empty :=
 space := $(empty) $(empty)
 
@@ -57,6 +57,12 @@ blocks:
 budget:
 	signoff sim $(CONFIG) budget --corner tt,ss_cold,ss_hot,ff_hot; \
 	$(PYTHON) records/budget_table.py build/signoff/rampex.sim.budget/spec/budget doc/law-budget.md
+
+# outside CI: the gain at x = 0 under mismatch in one block at a time, 30 samples at tt, tabulated into
+# doc/mismatch-split.md
+mismatch-split: layout
+	signoff sim $(CONFIG) gainsplit --corner tt --samples 30 --out build/mmsplit
+	$(PYTHON) records/mmsplit_table.py build/mmsplit/spec/gainsplit doc/mismatch-split.md
 
 # outside CI: every block bench at the four corners and at the crossings of records/crossings.toml,
 # tabulated into doc/crossings.md
