@@ -46,6 +46,8 @@ RING_GAP = 0.6     # diffusion to ring tap (>= 0.27 with the implants apart)
 M3_W, M3_P = 0.40, 0.80      # metal-3 track width and pitch (via2 enclosure 0.065)
 M4_W, M4_P = 0.40, 0.80      # metal-4 trunk width and pitch
 ROW_W = 260.0      # row length before a new row starts
+STAGGER = 5.0      # a band's upper row to the right of its lower row: every riser of one row 4 um or more
+                   # from the other's (source, gate and drain columns at -0.15, 9.5, 19.15 um of a 20.24 um pitch)
 WMAX = 20.0        # widest finger: its middle stays within 15 um of the row's tap ring
 # isolated p-wells (loop devices with the body on the source): each finger in its own p-well island
 # inside one deep n-well, islands apart by n-well; a p tap in each island carries the body
@@ -67,6 +69,7 @@ class Layout:
         self.ly.dbu = 0.001
         self.top = self.ly.create_cell(name)
         self.lay = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
+        self.flip = False       # draw_mos draws upside down while set
 
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.lay[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -143,8 +146,10 @@ def flatten(subs, name, nets=None, prefix=""):
 # ---- devices --------------------------------------------------------------------------------------
 def draw_mos(L, dev, x0, y0, dummy=False):
     """One finger, gate along y at x0..x0+l, diffusion y0..y0+w. Returns its pins:
-    [(net, x, y)] at the top of each source/drain column and at the gate pad."""
+    [(net, x, y)] at the top of each source/drain column and at the gate pad; drawn upside down
+    (pins at the bottom, gate pad below the diffusion) while L.flip is set (a band's upper row)."""
     w, l = dev.w, dev.l
+    flip = L.flip
     L.box("diff", x0 - SD, y0, x0 + l + SD, y0 + w)
     L.box("poly", x0, y0 - ENDCAP, x0 + l, y0 + w + ENDCAP)
     pins = []
@@ -153,11 +158,11 @@ def draw_mos(L, dev, x0, y0, dummy=False):
         L.box("li", xc - 0.085, y0 - 0.03, xc + 0.085, y0 + w + 0.03)     # 0.08 past the end contacts (li.5)
         L.cuts("mcon", xc - 0.085, y0, xc + 0.085, y0 + w, 0.17, 0.19, 0.06)
         L.box("m1", xc - 0.115, y0, xc + 0.115, y0 + w)
-        pins.append((net, xc, y0 + w - 0.2))
-    py = y0 + w + PAD_Y
+        pins.append((net, xc, y0 + 0.2 if flip else y0 + w - 0.2))
+    py = y0 - PAD_Y - PAD_H if flip else y0 + w + PAD_Y
     pw = min(1.0, l) / 2
     xc = x0 + l / 2
-    L.box("poly", xc - pw, y0 + w, xc + pw, py + PAD_H)
+    L.box("poly", xc - pw, py if flip else y0 + w, xc + pw, y0 if flip else py + PAD_H)
     L.cuts("licon", xc - pw, py, xc + pw, py + PAD_H, 0.17, 0.17, 0.09)
     L.box("npc", xc - pw - 0.1, py - 0.1, xc + pw + 0.1, py + PAD_H + 0.1)
     L.box("li", xc - pw, py, xc + pw, py + PAD_H)
@@ -246,26 +251,52 @@ def island_row(L, devs, y, proto):
     return pins, islands, xr, ny + RING + DNW_M
 
 
+def row_width(devs):
+    """Length of a ring row, ring included."""
+    proto = next(d for d in devs if d)
+    return 2 * (RING + RING_GAP) + sum((d or proto).l + 2 * SD + GAP for d in devs) - GAP
+
+
 def build(netlist, ports, rows):
-    """rows: [(kind, [Device or None for a dummy])]; kind 'n', 'p', or 'i' (loop fingers in isolated
-    p-wells). Returns the Layout."""
+    """rows: [(kind, [Device or None for a dummy])] or (kind, devs, part) for a band's two rows, part
+    'lower' then 'upper'; kind 'n', 'p', or 'i' (loop fingers in isolated p-wells). Returns the Layout."""
     L = Layout("expcore")
     y = 0.0
     tracks = {}        # net -> [(y, xmin, xmax)] of its metal-3 tracks
     iso = []           # islands, and the deep n-well's extent
     iso_top = 0.0      # top of the last island row's channel
-    for kind, devs in rows:
+    rows = [tuple(r) + (None,) * (3 - len(r)) for r in rows]
+    # bands stand at the right of the array, next to the trunks: their tracks run no further than needed
+    plain = [row_width(devs) for kind, devs, part in rows if part is None and kind != "i"]
+    banded = [row_width(devs) + STAGGER for kind, devs, part in rows if part]
+    xright = max(plain or banded or [0.0])
+    band = None        # a band's lower row, waiting for its upper row
+    for k_row, (kind, devs, part) in enumerate(rows):
         proto = next(d for d in devs if d)
         if kind == "i":
             y0 = y
             pins, isl, xr, top = island_row(L, devs, y, proto)
             iso.append((isl, db.DBox(0.0, y0, xr, top)))
         else:
-            # ---- a row of devices in a tap ring
+            # ---- a row of devices in a tap ring. A band: two rows of loop units in one ring, facing one
+            # channel between them, which carries the nets of both; the upper row is drawn upside down (its
+            # pins and gate pads at its bottom) and set STAGGER to the right of the lower one, so that no
+            # metal-2 riser of one row meets a riser of the other (a shift common to both rows' units, so
+            # every centroid moves alike)
             h = max(d.w for d in devs if d) + PAD_Y + PAD_H
-            ry = y + RING + RING_GAP
-            x = RING + RING_GAP + SD
+            wmax = max(d.w for d in devs if d)
+            x0 = 0.0
+            if part == "lower":
+                x0 = max(0.0, xright - max(row_width(devs), row_width(rows[k_row + 1][1])) - STAGGER)
+                ry = y + RING + RING_GAP
+            elif part == "upper":
+                x0 = band["x0"] + STAGGER
+                ry = band["base"] + len(band["nets"]) * M3_P + 0.4 + PAD_H + PAD_Y
+            else:
+                ry = y + RING + RING_GAP
+            x = x0 + RING + RING_GAP + SD
             pins = []
+            L.flip = part == "upper"
             for dev in devs:
                 if dev is None:
                     tie = "vss" if kind == "n" else "vdd"
@@ -273,20 +304,34 @@ def build(netlist, ports, rows):
                 pins += draw_mos(L, dev, x, ry)
                 x += dev.l + 2 * SD + GAP
             xr = x - GAP - SD + RING_GAP + RING
+            L.flip = False
             top = ry + h + RING_GAP + RING
             imp = "nsdm" if kind == "n" else "psdm"
-            wmax = max(d.w for d in devs if d)
-            L.box(imp, RING + RING_GAP - 0.125, ry - 0.125, xr - RING - RING_GAP + 0.125, ry + wmax + 0.125)
+            L.box(imp, x0 + RING + RING_GAP - 0.125, ry - 0.125, xr - RING - RING_GAP + 0.125, ry + wmax + 0.125)
             if any(d.model.endswith("_lvt") for d in devs if d):
-                L.box("lvtn", RING + RING_GAP - 0.18, ry - ENDCAP - 0.18, xr - RING - RING_GAP + 0.18,
+                L.box("lvtn", x0 + RING + RING_GAP - 0.18, ry - ENDCAP - 0.18, xr - RING - RING_GAP + 0.18,
                       ry + wmax + ENDCAP + 0.18)
-            if kind == "p":
-                L.box("nwell", -0.2, y - 0.2, xr + 0.2, top + 0.2)
-            ring(L, 0.0, y, xr, top, kind)
-            pins.append(("vss" if kind == "n" else "vdd", RING / 2 + 0.3, top - RING / 2))
-        # ---- the channel above the row: one metal-3 track a net, each pin rises on metal 2
+            if part == "lower":
+                both = [d for d in devs + rows[k_row + 1][1] if d]
+                nets = {n for d in both for n in (d.d, d.g, d.s)} | {"vss"}
+                band = {"y": y, "x0": x0, "pins": pins, "base": ry + h + 0.4, "nets": nets}
+                continue
+            if part == "upper":
+                # one ring about both rows; its vss pin on the left side, at the channel
+                top = ry + wmax + RING_GAP + RING
+                ring(L, band["x0"], band["y"], xr, top, kind)
+                pins = band["pins"] + pins + [("vss", band["x0"] + RING / 2, band["base"])]
+                if {n for n, _, _ in pins} != band["nets"]:
+                    raise SystemExit("band nets differ from its devices' nets")
+            else:
+                if kind == "p":
+                    L.box("nwell", -0.2, y - 0.2, xr + 0.2, top + 0.2)
+                ring(L, 0.0, y, xr, top, kind)
+                pins.append(("vss" if kind == "n" else "vdd", RING / 2 + 0.3, top - RING / 2))
+        # ---- the channel above the row (a band: between its rows): one metal-3 track a net, each pin
+        # rises (a band's upper row: falls) on metal 2
         nets = sorted({n for n, _, _ in pins})
-        base = top + 0.6 + (0.5 if kind == "p" else 0.0)
+        base = band["base"] if part == "upper" else top + 0.6 + (0.5 if kind == "p" else 0.0)
         ty = {n: base + k * M3_P + M3_W / 2 for k, n in enumerate(nets)}
         for net, px, py in pins:
             via_m1_m2(L, px, py)
@@ -296,6 +341,8 @@ def build(netlist, ports, rows):
             xs = [px for n, px, _ in pins if n == net]
             tracks.setdefault(net, []).append((ty[net], min(xs), max(xs)))
         y = base + len(nets) * M3_P + 0.6 + (0.5 if kind == "p" else 0.0)
+        if part == "upper":
+            y = top + 0.6
         if kind == "i":
             iso_top = y
             y += 2 * DNW_M + 3.0   # the deep n-well covers this channel: the next ring row keeps off
@@ -330,9 +377,72 @@ def build(netlist, ports, rows):
     return L
 
 
+def loop_groups(loops):
+    """The loops among the loop units, in netlist order, each [(role, [units])] with role A, B, C, D.
+    A loop is found by its nets: the floating devices share a source; the grounded ones sit on the rail
+    (the source most loop units share) with their gates on the floating devices' gates. A device is its
+    units with equal drain, gate and source. The loop holds VgsA + VgsD = VgsB + VgsC; the side {A, D}
+    is the one of fewer units (GM1, GM2, W: A = D = 1 unit, B = C = 2; divider: A = D = 2, B = C = 4)."""
+    order = [d.name for d in loops]
+    count = {}
+    for d in loops:
+        count[d.s] = count.get(d.s, 0) + 1
+    rail = max(count, key=count.get)
+    floating = {}
+    for d in loops:
+        if d.s != rail:
+            floating.setdefault(d.s, []).append(d)
+    taken, out = set(), []
+    for s_net in sorted(floating, key=lambda n: order.index(floating[n][0].name)):
+        units = list(floating[s_net])
+        gates = sorted({d.g for d in units})
+        units += [d for d in loops if d.s == rail and d.g in gates]
+        if len(gates) != 2 or any(d.name in taken for d in units):
+            raise SystemExit("loop on %s: not an alternating loop of its own" % s_net)
+        taken.update(d.name for d in units)
+        dev = {}
+        for d in sorted(units, key=lambda d: order.index(d.name)):
+            dev.setdefault((d.d, d.g, d.s), []).append(d)
+        grounded = {g: [u for k, u in dev.items() if k[1] == g and k[2] == rail] for g in gates}
+        floats = {g: [u for k, u in dev.items() if k[1] == g and k[2] != rail] for g in gates}
+        if any(len(v) != 1 for v in list(grounded.values()) + list(floats.values())):
+            raise SystemExit("loop on %s: not one grounded and one floating device a gate" % s_net)
+        g1, g2 = gates
+        sides = [(grounded[g1][0], floats[g2][0]), (grounded[g2][0], floats[g1][0])]
+        sides.sort(key=lambda sd: len(sd[0]) + len(sd[1]))
+        (a, d_), (b, c) = sides
+        out.append({"A": a, "B": b, "C": c, "D": d_})
+    left = [d.name for d in loops if d.name not in taken]
+    if left:
+        raise SystemExit("loop units in no loop: " + ", ".join(left))
+    return out
+
+
+# two-row placements of a loop's whole units (upper row, lower row), each device's units point-symmetric
+# about the loop's centre (the lower row is the upper row turned half a turn); a device of one unit
+# (A and D of a 6-unit loop) cannot be, so the two stand in the centre column, A above D: the loop's side
+# A + D then has the centroid of its side B + C, and a linear gradient cancels in VgsA + VgsD = VgsB + VgsC
+CENTROID = {
+    (1, 2, 2, 1): ("BAC", "CDB"),
+    (2, 4, 4, 2): ("BCADCB", "BCDACB"),
+}
+
+
+def centroid_rows(loop):
+    """A loop's units as (upper row, lower row) by CENTROID."""
+    key = tuple(len(loop[r]) for r in "ABCD")
+    if key not in CENTROID:
+        raise SystemExit("no common-centroid placement for a loop of A B C D = %s units" % (key,))
+    pool = {r: list(loop[r]) for r in "ABCD"}
+    rows = tuple([pool[r].pop(0) for r in pattern] for pattern in CENTROID[key])
+    if any(pool.values()):
+        raise SystemExit("placement leaves units out")
+    return rows
+
+
 def rows_of(devs, loop_model_l=19.0):
-    """Rows: loop units (nfet, L = loop_model_l) in netlist order with a dummy at each end; then the other
-    nfets, then the pfets, each in rows of about ROW_W."""
+    """Rows: the loop units (nfet, L = loop_model_l) in bands of two loops (or, bodies on their sources, a
+    row of split fingers a loop); then the other nfets, then the pfets, each in rows of about ROW_W."""
     loops = [d for d in devs if d.model == NFET_LVT and abs(d.l - loop_model_l) < 1e-6]
     nmos = [d for d in devs if d.model == NFET_LVT and d not in loops]
     pmos = [d for d in devs if d.model == PFET_LVT]
@@ -370,7 +480,16 @@ def rows_of(devs, loop_model_l=19.0):
             out.append((kind, [None] + row + [None] if dummies else row))
 
     if loops:
-        pack("n", loops, True)
+        # bodies on vss (the four-loop core): two loops a band, side by side, each loop's whole units in
+        # the band's two rows about the loop's centre (centroid_rows), a dummy unit at each end of a loop
+        placed = [centroid_rows(g) for g in loop_groups(loops)]
+        for pair in (placed[k:k + 2] for k in range(0, len(placed), 2)):
+            lower, upper = [None], [None]
+            for up, lo in pair:
+                lower += lo + [None]
+                upper += up + [None]
+            out.append(("n", lower, "lower"))
+            out.append(("n", upper, "upper"))
 
     def fingers(group):
         """Devices wider than WMAX as equal fingers in parallel (no diffusion 15 um from a tap, LU.2/LU.3)."""
