@@ -342,7 +342,7 @@ def build(netlist, ports, rows):
             tracks.setdefault(net, []).append((ty[net], min(xs), max(xs)))
         y = base + len(nets) * M3_P + 0.6 + (0.5 if kind == "p" else 0.0)
         if part == "upper":
-            y = top + 0.6
+            y = top + 0.7      # ring to ring: their implants 0.38 apart (psdm.1)
         if kind == "i":
             iso_top = y
             y += 2 * DNW_M + 3.0   # the deep n-well covers this channel: the next ring row keeps off
