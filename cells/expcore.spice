@@ -212,7 +212,7 @@ XMS1 s1 ms1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 * with the node's wiring (gate-to-channel of an inverted lvt nfet, W*L = 300 um2, ~8.5 fF/um2; 1 pF held x = 0
 * but not x = +2) stops the
 * oscillation that all four FVFs, coupled through the shared rail r, otherwise sustain
-XCCf1 vss f1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=13.75 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCCf1 vss f1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=13.55 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * pc1: C1 current IB1 in 2 units; copies to B1, to the W loop's D (fw), and half to n1x
 XPC1a pc1 pc1 vcp vdd expcore_pc
 XPC1b pc1 pc1 vcp vdd expcore_pc
@@ -241,7 +241,7 @@ XMS2 s2 ms2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 * with the node's wiring (gate-to-channel of an inverted lvt nfet, W*L = 300 um2, ~8.5 fF/um2; 1 pF held x = 0
 * but not x = +2) stops the
 * oscillation that all four FVFs, coupled through the shared rail r, otherwise sustain
-XCCf2 vss f2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=13.4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCCf2 vss f2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=13.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * pc2: IB2; copies to B2, to the divider's D (fx), and IB2/2 to each divider feed
 XPC2a pc2 pc2 vcp vdd expcore_pc
 XPC2b pc2 pc2 vcp vdd expcore_pc
@@ -267,7 +267,7 @@ XMSW sw msw vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 * with the node's wiring (gate-to-channel of an inverted lvt nfet, W*L = 300 um2, ~8.5 fF/um2; 1 pF held x = 0
 * but not x = +2) stops the
 * oscillation that all four FVFs, coupled through the shared rail r, otherwise sustain
-XCCfw vss fw vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=13.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCCfw vss fw vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=12.95 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * pcw: IBW; copies to BW and IBW to each divider feed
 XPCWa pcw pcw vcp vdd expcore_pc
 XPCWb pcw pcw vcp vdd expcore_pc
@@ -306,8 +306,8 @@ XCCfx vss fx vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=14.1 ad=5.8 as=5.8 pd=40
 * fx gets twice the capacitance (5 pF) and the feed nodes gax, gbx 2.5 pF each, which
 * damps the ringing an x step otherwise leaves (pp 2.4 uA -> 0.05 uA 1.5 us after it, tt)
 XCCfxb vss fx vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=14.1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCCgax vss gax vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=12.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCCgbx vss gbx vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=12.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCCgax vss gax vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=12.75 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCCgbx vss gbx vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=12.8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * px: cascoded diode of Iexp/2 in 2 units (Iexp/4 each)
 XPXa pxs px vdd vdd expcore_px
 XPXb pxs px vdd vdd expcore_px
@@ -337,7 +337,7 @@ XPCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58
 * this breaks the zero-current state that a supply ramp otherwise leaves (start-up)
 XFRC vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XVCN vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cw_vcn vcn vss 515f
+Cw_vcn vcn vss 500f
 
 * ---- rail r: flipped-voltage follower --------------------------------------------
 * mvr: diode at Iref/4, narrow (W/L = 1/8) so vref - Vgs(mrf) is about 0.2 V
@@ -353,42 +353,42 @@ XMR r y vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps
 XCCyr r y r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---- wire loads: the drawn core's extracted wiring per net, rounded to 5 fF -----------
-Cw_r r vss 270f
-Cw_y y vss 160f
-Cw_vref vref vss 240f
-Cw_vcp vcp vss 825f
-Cw_pn1 pn1 vss 245f
-Cw_pn2 pn2 vss 235f
-Cw_pd1 pd1 vss 215f
-Cw_pd2 pd2 vss 245f
-Cw_pib pib vss 195f
-Cw_ga1 ga1 vss 175f
-Cw_gb1 gb1 vss 180f
-Cw_s1 s1 vss 150f
-Cw_f1 f1 vss 205f
-Cw_ms1 ms1 vss 175f
-Cw_pc1 pc1 vss 190f
-Cw_n1x n1x vss 95f
-Cw_ga2 ga2 vss 155f
-Cw_gb2 gb2 vss 160f
+Cw_r r vss 245f
+Cw_y y vss 150f
+Cw_vref vref vss 220f
+Cw_vcp vcp vss 805f
+Cw_pn1 pn1 vss 235f
+Cw_pn2 pn2 vss 230f
+Cw_pd1 pd1 vss 205f
+Cw_pd2 pd2 vss 235f
+Cw_pib pib vss 185f
+Cw_ga1 ga1 vss 165f
+Cw_gb1 gb1 vss 160f
+Cw_s1 s1 vss 140f
+Cw_f1 f1 vss 240f
+Cw_ms1 ms1 vss 220f
+Cw_pc1 pc1 vss 180f
+Cw_n1x n1x vss 90f
+Cw_ga2 ga2 vss 140f
+Cw_gb2 gb2 vss 145f
 Cw_s2 s2 vss 130f
-Cw_f2 f2 vss 265f
-Cw_ms2 ms2 vss 185f
+Cw_f2 f2 vss 310f
+Cw_ms2 ms2 vss 230f
 Cw_pc2 pc2 vss 200f
-Cw_gaw gaw vss 180f
-Cw_gbw gbw vss 160f
-Cw_sw sw vss 150f
-Cw_fw fw vss 300f
-Cw_msw msw vss 175f
+Cw_gaw gaw vss 170f
+Cw_gbw gbw vss 155f
+Cw_sw sw vss 145f
+Cw_fw fw vss 340f
+Cw_msw msw vss 215f
 Cw_pcw pcw vss 200f
-Cw_gax gax vss 445f
-Cw_gbx gbx vss 415f
-Cw_sx sx vss 155f
+Cw_gax gax vss 375f
+Cw_gbx gbx vss 365f
+Cw_sx sx vss 130f
 Cw_fx fx vss 290f
-Cw_msx msx vss 155f
-Cw_px px vss 230f
+Cw_msx msx vss 145f
+Cw_px px vss 210f
 Cw_pxs pxs vss 30f
-Cw_os os vss 110f
+Cw_os os vss 100f
 Cw_kgax kgax vss 10f
 Cw_kgbx kgbx vss 10f
 .ends expcore
