@@ -2,16 +2,30 @@
 
 Reads the core's netlist (the schematic is the one source of the devices and their nets), draws every
 MOS in rows (one finger, or equal fingers where wider than WMAX), and wires each net on tracks:
-  - loop devices (nfet_01v8_lvt, L = 19 um) in rows of their own with a dummy unit at each end of a row.
-    Where their bodies are on their sources (the square-root-domain core), each loop has a row: its
-    devices split in two fingers placed A B C D D C B A about the row's centre, each finger in its own
-    isolated p-well with a p tap on each side, under one deep n-well. Where their bodies are on vss (the
-    four-loop core in the amplifier), the units stand in netlist order inside a p-tap guard ring: not
-    yet interleaved about each loop's centre;
+  - loop devices (nfet_01v8_lvt, L = 19 um) apart from the rest. Where their bodies are on their sources
+    (the square-root-domain core), each loop has a row: its devices split in two fingers placed
+    A B C D D C B A about the row's centre, each finger in its own isolated p-well with a p tap on each
+    side, under one deep n-well. Where their bodies are on vss (the four-loop core in the amplifier), the
+    schematic's whole 2.9/19 units are drawn as they are (no split finger, so the drawn units stay in the
+    schematic's model bin), two loops side by side in a band of two rows inside one p-tap guard ring, a
+    dummy unit at each end of each loop (one dummy between the two loops serves both), both rows facing
+    one channel between them that carries the loops' nets. Each loop's units stand point-symmetric about
+    the loop's centre (CENTROID):
+      divider (A 2, B 4, C 4, D 2 units)     upper B C A D C B, lower B C D A C B: every device
+                                             common-centroid, A and D a cross-coupled pair;
+      GM1, GM2, W (A 1, B 2, C 2, D 1 unit)  upper B A C, lower C D B: B and C common-centroid; A and D,
+                                             one unit each, cannot be: they stand in the centre column,
+                                             A above D, so the loop's side A + D has the centroid of its
+                                             side B + C and a linear gradient cancels in the loop's
+                                             relation VgsA + VgsD = VgsB + VgsC.
+    Splitting A and D into half-width fingers would put them in another model bin than the loop's other
+    units; splitting every unit doubled the rows' length and the wiring (doc/failures.md, expcore).
+    The bands stand at the right of the array, next to the trunks, the divider's band above the GM
+    loops' (nearer the rows its nets also reach);
   - every other nfet in rows inside a p-tap guard ring, every pfet in rows inside an n-well with an
     n-tap ring on vdd;
-  - each terminal rises on metal 2 into the channel above its row, where each net of that row has one
-    horizontal metal-3 track; a net in more than one row, or a port, also has one vertical metal-4 trunk
+  - each terminal rises on metal 2 into the channel above its row (a band's: between its rows), where each
+    net of that row has one horizontal metal-3 track; a net in more than one row, or a port, also has one vertical metal-4 trunk
     at the right of the array, joined to each of its tracks; ports are labelled on their trunk's metal 4.
 It also writes the cell as drawn for LVS (build/lvs/expcore.spice): cells/expcore.spice without its
 estimated wire loads (the Cw_* capacitors), which the drawn wiring replaces; a generated file, never
