@@ -170,14 +170,31 @@ ss_hot with it, 2.02 us with the next converter as well):
   fingers 530 um long, the core 563 x 376 um (0.212 mm2 against 0.118), and every net's extracted wiring
   1.3-2.5 times larger (gax 445 -> 726 fF, r 270 -> 681 fF, each follower's ms 175 -> 430 fF; signoff
   extract, tt), which the settle_down row (1.99 us at ss_hot) has no room for. Not kept: the loop units
-  stay in netlist order (listed: layout_centroid).
+  stayed in netlist order (attempt (3) below).
 - **Folded: the divider in two point-symmetric rows** (each device's second finger at the mirrored place
   of the lower row; the other loops one mirrored row each): 320 x 387 um (0.124 mm2), wiring 12 % more
   in all (r 270 -> 428 fF, each follower's ms +60 fF; signoff extract, tt); with the Cw_ and the
   compensation capacitors renewed for it, settle_down 2.023 us at ss_hot (step bench, drawn core: 23 ns
   over the row) and 1.948 us at ff_hot. The half-width fingers (1.45 um) also sit in another model bin
   than the schematic's 2.9 um units, which moved the gain at x = +1.15 by -0.045 dB: a centroid layout
-  of this core needs the schematic's units split the same way. Not kept (listed: layout_centroid).
+  of this core needs the schematic's units split the same way. Not kept (attempt (3) below).
+
+- **Attempt (3), kept: whole units in two-row bands.** Each loop's whole 2.9/19 units (no split fingers,
+  so the drawn units stay in the schematic's model bin) stand about the loop's centre in two rows facing one
+  metal-3 channel that carries the loop's nets, two loops a band (GM1 + GM2, W + divider) inside one p-tap
+  guard ring, a dummy unit at each end of a loop: the divider (A 2, B 4, C 4, D 2 units) upper B C A D C B,
+  lower B C D A C B, every device common-centroid; GM1, GM2 and W (A 1, B 2, C 2, D 1) upper B A C, lower
+  C D B: B and C common-centroid, the one-unit A and D in the centre column, A above D, so that the loop's
+  side A + D has the centroid of its side B + C and a linear gradient cancels in VgsA + VgsD = VgsB + VgsC
+  (checked from the drawn coordinates: A + D - B - C = (0, 0) in every loop). 296.6 x 373.0 um (0.1106
+  mm2 against 0.120), wiring 7626 fF against 8028 (gax 445 -> 375, r 273 -> 244 fF; signoff extract, tt);
+  zero DRC errors, LVS matched (signoff run signoff/expcore.toml); settle_down 1.987 us at ss_hot, 1.929 us
+  at ff_hot (step bench, drawn core). Two slips on the way: the bands' rings 0.6 um apart left their p
+  implants 0.35 um apart (DRC psdm.1, 0.38): 0.7 um between bands; with the rows aligned the upper and
+  lower rows' risers met in the shared channel: the upper row is staggered 5 um (every unit of that row
+  alike, so no centroid moves against another). The follower nodes' wire loads (f1, f2, fw, ms1, ms2, msw)
+  had not been renewed since the feed-forward capacitors went in (35-60 fF low): every Cw_ now carries this
+  layout's extracted wiring and each compensation capacitor 2.5 pF less its node's wiring.
 
 ### The square-root-domain core (cells/next/expcore.spice; attempt (c), not in the amplifier yet)
 - **pfet copies 3% high** (tt, x = +2): the 16/4 mirror at 0.13 V of Vsd against 0.21 V of Vdsat. Fix:
