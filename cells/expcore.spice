@@ -301,13 +301,25 @@ XMSX sx msx vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 * with the node's wiring (gate-to-channel of an inverted lvt nfet, W*L = 300 um2, ~8.5 fF/um2; 1 pF held x = 0
 * but not x = +2) stops the
 * oscillation that all four FVFs, coupled through the shared rail r, otherwise sustain
-XCCfx vss fx vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=14.1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCCfx vss fxc vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=14.1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * the divider also closes the Iexp/4 positive-feedback loop through px and the K feeds:
 * fx gets twice the capacitance (5 pF) and the feed nodes gax, gbx 2.5 pF each, which
 * damps the ringing an x step otherwise leaves (pp 2.4 uA -> 0.05 uA 1.5 us after it, tt)
-XCCfxb vss fx vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=14.1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCCfxb vss fxc vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=14.1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCCgax vss gax vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=12.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCCgbx vss gbx vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=12.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* rfx: the two fx capacitors stand on fxc, behind a pfet in triode (gate on vss, channel at fx, 0.85-1.18
+* V over x and the corners: about 30 kOhm at tt), a zero at about 1 MHz. The divider's follower had its
+* second pole on sx: C_X is a diode on gax, so below gax's pole sx moves gax with it and only D_X (at
+* GM2/2, 12 uS at x = +2) holds sx, and the pole fell near the crossover (19-38 degrees, blk_expcore_pm,
+* four corners, schematic with the drawn wiring). The zero takes it out: pfet W/L = 1/1 gave 55.7 /
+* 57.8 / 59.6 / 56.4 degrees (ss_cold / tt / ss_hot / ff_hot, blk_expcore_pm's fvfx in a private copy,
+* schematic), with the crossover up from 1.3 to 2.1-3.9 MHz; 1/2 gave 25 degrees at tt (zero too low),
+* 1/0.5 gave 41 at ss_cold (too high). No DC current flows in it: the operating point is unchanged.
+* Tried before it: a conductance on sx (8 loop units from vdd with their gates on a 5 pF node, their
+* current sunk back by an ib copy) gave 48-58 degrees but slowed the control step past its row (the 5 pF
+* node slews 0.25 V/us behind sx).
+XRfx fxc vss fx vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * px: cascoded diode of Iexp/2 in 2 units (Iexp/4 each)
 XPXa pxs px vdd vdd expcore_px
 XPXb pxs px vdd vdd expcore_px
@@ -391,4 +403,6 @@ Cw_pxs pxs vss 30f
 Cw_os os vss 110f
 Cw_kgax kgax vss 10f
 Cw_kgbx kgbx vss 10f
+* estimated, not yet extracted: fxc (the rfx pfet to the two fx capacitors)
+Cw_fxc fxc vss 50f
 .ends expcore

@@ -15,8 +15,14 @@ expcore loop margins: the phase margin of each feedback loop of the core, by dou
 *   tl1 tl2 tlw          each extract loop's current feedback (s -> C -> pfet copies -> B diode -> D's
 *                        gate): opened at D's gate
 *   tlx                  the divider (its two D units together)
-*   pfx                  the divider's Iexp/4 positive feedback (A's drain px -> pfet copies into the
-*                        feeds gax, gbx -> A's gate): opened at the two A units' drains
+*   pfx                  the divider's Iexp/4 positive feedback (px -> pfet copies into the feeds gax,
+*                        gbx -> A's gate -> A's drain px): opened at the two copies' gates (XKXa,
+*                        XKXb). Not at A's drains: rampex/loopgain.py takes the signal from the driver
+*                        side y into the opened pin x, which holds at a gate; at a drain the signal
+*                        runs the other way, and a private loop of known gain (T = +2, a VCCS drain
+*                        into a 10 kOhm node) read there gave |T| = 0.50 with the wrong sign (2.0 and
+*                        the right sign at its gate). Opened at the copies' gates, the loop reads
+*                        |T| = 0.50 at x = 0, tt, the hand value gm(A)/gm(C) = sqrt(5/20).
 *   rail                 the rail r's follower (y -> mr -> r -> mrf's source): opened at mr's gate
 *@cell expcore
 *@loop fvf1 XLS1 g
@@ -27,7 +33,7 @@ expcore loop margins: the phase margin of each feedback loop of the core, by dou
 *@loop tl2 XD2 2
 *@loop tlw XDW 2
 *@loop tlx XDXa,XDXb 2
-*@loop pfx XAXa,XAXb 1
+*@loop pfx XKXa,XKXb 2
 *@loop rail XMR g
 *@points xm26 xm2 x0 xp2 xp26
 .include @HEADER@
