@@ -32,7 +32,9 @@
 * capacitor is 2.5 pF (W = 20, L = 15, about 8.3 fF/um2) less the node's drawn wiring, so that the
 * drawn core settles as the schematic did (step bench, ss_hot: settle_down 2.07 us with the drawn
 * wiring added to full capacitors, 2.00 us trimmed). A Miller capacitor across the rail's sink mr
-* (XCCyr) splits the rail follower's poles. Loop gains: blk_expcore_pm (signoff/blocks.toml).
+* (XCCyr) splits the rail follower's poles. The divider's fx capacitors stand behind a pfet in triode
+* (XRfx), a zero against the pole of its source node sx. Loop gains: blk_expcore_pm
+* (signoff/blocks.toml).
 *
 * Ports: n1 d1 n2 d2 ib  currents sourced into diode inputs (nfet_01v8_lvt to vss)
 *        iexp            sourced output, cascoded pfet_01v8_lvt
@@ -309,13 +311,16 @@ XCCfxb vss fxc vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=14.1 ad=5.8 as=5.8 pd=
 XCCgax vss gax vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=12.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCCgbx vss gbx vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=12.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * rfx: the two fx capacitors stand on fxc, behind a pfet in triode (gate on vss, channel at fx, 0.85-1.18
-* V over x and the corners: about 30 kOhm at tt), a zero at about 1 MHz. The divider's follower had its
+* V over x and the corners; at tt its margins lie between those of an ideal 20 and 45 kOhm), a zero
+* at about 1 MHz with the 5 pF. The divider's follower had its
 * second pole on sx: C_X is a diode on gax, so below gax's pole sx moves gax with it and only D_X (at
 * GM2/2, 12 uS at x = +2) holds sx, and the pole fell near the crossover (19-38 degrees, blk_expcore_pm,
-* four corners, schematic with the drawn wiring). The zero takes it out: pfet W/L = 1/1 gave 55.7 /
-* 57.8 / 59.6 / 56.4 degrees (ss_cold / tt / ss_hot / ff_hot, blk_expcore_pm's fvfx in a private copy,
-* schematic), with the crossover up from 1.3 to 2.1-3.9 MHz; 1/2 gave 25 degrees at tt (zero too low),
-* 1/0.5 gave 41 at ss_cold (too high). No DC current flows in it: the operating point is unchanged.
+* four corners, schematic with the drawn wiring). The zero takes it out: pfet W/L = 1/1 gives 55.7 /
+* 57.8 / 59.6 / 56.4 degrees (ss_cold / tt / ss_hot / ff_hot, blk_expcore_pm, schematic with the drawn
+* wiring), the crossover up from 1.3 to 2.1-3.9 MHz; 1/2 gave 25 degrees at tt (zero too low), 1/0.5
+* 41 at ss_cold (too high), and an ideal 20-45 kOhm 51-76 degrees at tt (private copies). No DC current
+* flows in it: the operating point is unchanged. Step bench, drawn core: settle_up / settle_down 1.59 /
+* 1.97 us at ss_hot (1.32 / 1.99 before), 1.38 / 1.62 us at tt.
 * Tried before it: a conductance on sx (8 loop units from vdd with their gates on a 5 pF node, their
 * current sunk back by an ib copy) gave 48-58 degrees but slowed the control step past its row (the 5 pF
 * node slews 0.25 V/us behind sx).
