@@ -6,8 +6,12 @@
 run by signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set). DECK is a
 plain ngspice deck with these directive lines:
     *@cell NAME               the cell whose loops are opened (as listed in the bench's `cell`)
-    *@loop LOOP PATH PIN      one loop: the pin (d, g, s, b of a MOS, or a number) of the device at PATH
-                              (instance names from the cell down, joined by '.') is opened
+    *@loop LOOP PATH PIN [drives]
+                              one loop: the pin (d, g, s, b of a MOS, or a number) of the device at PATH
+                              (instance names from the cell down, joined by '.') is opened; 'drives'
+                              where that pin drives its net (a drain, a follower's source: the signal
+                              runs from the pin into the net), none where the net drives the pin (a
+                              gate). A MOS drain must say 'drives' (rampex/loopgain.py, orientation)
     *@points P1 P2 ...        the points each loop is measured at
 and these words, replaced before each run:
     @HEADER@  @CELLS@         the files signoff gives (models and corner; the cells)
@@ -50,8 +54,11 @@ def directives(text):
         key = tok[0][2:]
         if key == "cell" and len(tok) == 2:
             cell = tok[1]
-        elif key == "loop" and len(tok) == 4:
-            loops.append((tok[1], tok[2].split("."), tok[3]))
+        elif key == "loop" and (len(tok) == 4 or (len(tok) == 5 and tok[4] == "drives")):
+            drives = len(tok) == 5
+            if tok[3].lower() == "d" and not drives:
+                raise lg.LoopError("loop %s opened at a drain, which drives its net: say 'drives'" % tok[1])
+            loops.append((tok[1], tok[2].split("."), tok[3], drives))
         elif key == "points" and len(tok) >= 2:
             points = tok[1:]
         else:
@@ -74,7 +81,7 @@ def main(argv):
     with open(os.path.join(work, ".spiceinit"), "w") as f:
         f.write(SPICEINIT)
     figures, passed = [], []
-    for loop, path, pin in loops:
+    for loop, path, pin, drives in loops:
         name, text = lg.open_cell(netlist, cell, path, pin, suffix="_open_" + loop)
         opened = os.path.join(work, "open_%s.spice" % loop)
         with open(opened, "w") as f:
@@ -106,7 +113,7 @@ def main(argv):
             f2, (iv,) = lg.read_wrdata(os.path.join(work, "lg_%s_%s_i.txt" % (loop, p)), 1)
             if len(f1) != len(f2) or abs(f1 - f2).max() > 1e-6 * f1.max():
                 raise lg.LoopError("loop %s point %s: the two runs' frequencies differ" % (loop, p))
-            pm, fu, tmax, sign = lg.margin(f1, lg.loop_gain(vx, vy, iv))
+            pm, fu, tmax, sign = lg.margin(f1, lg.loop_gain(vx, vy, iv, device_drives=drives))
             figures += ["pm_%s_%s_deg = %.2f" % (loop, p, pm),
                         "ugf_%s_%s_mhz = %.4g" % (loop, p, fu / 1e6),
                         "tmax_%s_%s = %.4g" % (loop, p, tmax),

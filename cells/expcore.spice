@@ -401,7 +401,7 @@ Cw_pcw pcw vss 200f
 Cw_gax gax vss 375f
 Cw_gbx gbx vss 365f
 Cw_sx sx vss 130f
-Cw_fx fx vss 290f
+Cw_fx fx vss 260f
 Cw_msx msx vss 145f
 Cw_px px vss 210f
 Cw_pxs pxs vss 30f
@@ -409,5 +409,5 @@ Cw_os os vss 100f
 Cw_kgax kgax vss 10f
 Cw_kgbx kgbx vss 10f
 * estimated, not yet extracted: fxc (the rfx pfet to the two fx capacitors)
-Cw_fxc fxc vss 50f
+Cw_fxc fxc vss 115f
 .ends expcore

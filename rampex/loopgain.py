@@ -19,6 +19,13 @@ is taken. A loop whose |T| stays under 1 has no crossing: it cannot oscillate, a
 reported as 180 degrees with its largest |T|. See margin() for a loop that is positive feedback at low
 frequency.
 
+Orientation: the names y (driver side) and x (device side) hold where the opened pin is an input of its
+device (a gate). Where the pin drives its net (a drain, a follower's source, an amplifier's output) the
+signal runs from x into y; loop_gain(..., device_drives=True) takes it so. Read the other way, the
+formula gives T' = -T/(2T + 1) (from 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti) with Tv, Ti inverted): about
+-1/2 for a large T, no crossing of |T| = 1 and a false margin (tests/test_loopgain.py: a loop of
+T = 474 read 0.4995 at its driving pin without 'drives').
+
 The opened copy: open_cell(netlist, cell, path, pin) copies every subcircuit on the instance path
 (cell, then each x instance down to the device), renamed with a suffix, and appends two ports, the
 driver side's net (y) and the opened pin (x), at each level. Every other line is the cell's own.
@@ -168,8 +175,12 @@ def open_cell(netlist_text, cell, path, pin, suffix="_open"):
     return name, "\n".join(out) + "\n"
 
 
-def loop_gain(vx, vy, ivinj):
-    """T from the two runs: vx, vy complex node voltages of run v; ivinj complex i(Vinj) of run i."""
+def loop_gain(vx, vy, ivinj, device_drives=False):
+    """T from the two runs: vx, vy complex node voltages of run v; ivinj complex i(Vinj) of run i.
+    The formula takes the signal to run from the net (y) into the opened pin (x), as at a gate. Where
+    the opened pin drives its net (a drain, a follower's source, an amplifier's output), say
+    device_drives=True: the roles of the two sides swap, and with them Tv and Ti turn into their
+    inverses (Tv = -v(x)/v(y) and Ti = -ix/(1 - ix), the driver now on the device side)."""
     vx, vy, ivinj = (np.asarray(a, dtype=complex) for a in (vx, vy, ivinj))
     if not (len(vx) == len(vy) == len(ivinj)) or len(vx) < 3:
         raise LoopError("runs of unequal or too short length")
@@ -178,6 +189,10 @@ def loop_gain(vx, vy, ivinj):
     tv = -vy / vx
     ix = -ivinj
     ti = -(ix - 1.0) / ix
+    if device_drives:
+        if np.any(vy == 0) or np.any(ix == 1.0):
+            raise LoopError("a zero injection response")
+        tv, ti = 1.0 / tv, 1.0 / ti
     den = tv + ti + 2.0
     if np.any(den == 0):
         raise LoopError("a singular combination")

@@ -159,3 +159,45 @@ def test_command_bench_on_a_known_loop(tmp_path):
     assert float(figs["pm_fb_p0_deg"]) == pytest.approx(pm, abs=0.1)
     assert float(figs["ugf_fb_p0_mhz"]) == pytest.approx(fu / 1e6, rel=0.01)
     assert float(figs["tmax_fb_p0"]) == pytest.approx(tmax, rel=1e-3)
+
+
+def run_bench(tmp_path, deck, cell="loopgain_cell_ro.spice"):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models needed\n")
+    env = dict(os.environ, SIGNOFF_HEADER=str(header),
+               SIGNOFF_NETLIST=os.path.join(CASES, cell), SIGNOFF_DIR=str(tmp_path))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loopgain.py"), str(deck)],
+                          env=env, capture_output=True, text=True, cwd=ROOT)
+
+
+def test_a_loop_opened_where_the_device_drives(tmp_path):
+    # one loop opened at rf's pin (the net drives it) and at the amplifier's output resistance's pin on
+    # o (it drives the net): with 'drives' both give the loop's T; read without it, T is wrong
+    f = np.logspace(0, 9, 181)
+    s = 2j * np.pi * f
+    zl = 1.0 / (1.0 / 20e3 + s * 1e-9 + 1.0 / 1e6)
+    pm, fu, tmax, sign = lg.margin(f, 1000 * 0.5 * zl / (zl + 1.1e3))
+    (tmp_path / "rf").mkdir()
+    run = run_bench(tmp_path / "rf", os.path.join(CASES, "loopgain_deck.sp"))
+    assert run.returncode == 0, run.stdout + run.stderr
+    figs = dict(l.split(" = ") for l in run.stdout.splitlines())
+    assert float(figs["pm_fb_p0_deg"]) == pytest.approx(pm, abs=0.1)
+    run = run_bench(tmp_path, os.path.join(CASES, "loopgain_deck_drives.sp"))
+    assert run.returncode == 0, run.stdout + run.stderr
+    figs = dict(l.split(" = ") for l in run.stdout.splitlines())
+    assert float(figs["pm_fbo_p0_deg"]) == pytest.approx(pm, abs=0.1)
+    assert float(figs["tmax_fbo_p0"]) == pytest.approx(tmax, rel=1e-3)
+    plain = tmp_path / "plain.sp"
+    plain.write_text(open(os.path.join(CASES, "loopgain_deck_drives.sp")).read().replace(" 2 drives", " 2"))
+    (tmp_path / "p2").mkdir()
+    run = run_bench(tmp_path / "p2", plain)
+    assert run.returncode == 0, run.stdout + run.stderr
+    figs = dict(l.split(" = ") for l in run.stdout.splitlines())
+    assert abs(float(figs["tmax_fbo_p0"]) - tmax) > 0.5 * tmax
+
+
+def test_a_drain_must_say_drives(tmp_path):
+    deck = tmp_path / "d.sp"
+    deck.write_text("*@cell two\n*@loop l XMa d\n*@points p0\n")
+    run = run_bench(tmp_path, deck)
+    assert run.returncode == 1 and "drives" in run.stdout
