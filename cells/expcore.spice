@@ -31,7 +31,7 @@
 * wiring; fx 5 pF) and the divider feeds gax, gbx 2.5 pF each with their wiring: each MOS
 * capacitor is 2.5 pF (W = 20, L = 15, about 8.3 fF/um2) less the node's drawn wiring, so that the
 * drawn core settles as the schematic did (step bench, ss_hot: settle_down 2.07 us with the drawn
-* wiring added to full capacitors, 2.00 us trimmed). A Miller capacitor across the rail's sink mr
+* wiring added to full capacitors; trimmed so, with the divider's zero XRfx and the banded layout, 1.96 us). A Miller capacitor across the rail's sink mr
 * (XCCyr) splits the rail follower's poles. The divider's fx capacitors stand behind a pfet in triode
 * (XRfx), a zero against the pole of its source node sx. Loop gains: blk_expcore_pm
 * (signoff/blocks.toml).

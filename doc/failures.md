@@ -165,6 +165,31 @@ ss_hot with it, 2.02 us with the next converter as well):
   and settle_down 1.99 us at ss_hot (drawn core). Open: the divider's follower (19-38 degrees) and its
   Iexp/4 positive-feedback loop (24-29 degrees at x >= 0, where the opened loop is positive feedback at
   low frequency and the figure is T's phase distance from -1) (blk_expcore_pm, four corners).
+- **The divider's follower had 19-38 degrees** (blk_expcore_pm, four corners, schematic with the drawn
+  wiring). Cause: the pole of its source node sx. C_X is a diode on gax fed by a current, so below gax's
+  pole gax moves with sx, only D_X (12 uS at x = +2) holds sx, and gax's 2.5 pF loads it: that pole sat
+  at the crossover. Fix: a pfet in triode (XRfx, W/L 1/1, gate on vss) in series with the fx capacitors,
+  a zero near 1 MHz: 55.7 / 57.8 / 59.6 / 56.4 degrees (ss_cold / tt / ss_hot / ff_hot), no DC current in
+  it, the operating point unchanged. Tried and dropped: a conductance on sx (8 loop units from vdd on a
+  5 pF node that tracks sx, their current sunk back by an ib copy: 48-58 degrees, but that node slews
+  0.25 V/us behind sx and the step row failed at ss_hot); msx wider (45 degrees at tt, Iexp at x = 0
+  +0.6 %); 8 units gated by gbx (30-36 degrees at x > 0); larger or smaller fx and gax capacitors (8-31
+  degrees); the pfet 1/2 (25 degrees at tt, zero too low) and 1/0.5 (41 at ss_cold, too high).
+- **The Iexp/4 loop's 24-29 degrees was a misreading** (bench, not circuit): the loop had been opened at
+  A_X's drains, which drive their net, and the double-injection formula read the signal the other way
+  (from the net into the pin, as at a gate); read so, a loop gives T' = -T/(2T + 1). Fix: rampex/loopgain.py
+  takes the orientation ('drives' in a loop directive; a MOS drain must say it; a test loop of T = 474
+  reads 0.4995 without it, tests/test_loopgain.py), and the loop is opened at the gates of the Iexp/4
+  copies. There, and at A_X's drains read with 'drives', |T| is 0.14 / 0.19 / 0.50 / 0.83 / 0.72 at
+  x = -2.6 / -2 / 0 / +2 / +2.6 (tt, blk_expcore_pm and a check deck with both openings): a positive
+  feedback whose |T| stays under 1 (0.42-0.83 at its largest over the corners), with no crossing.
+- **Matched RC delays on the subtracted copies for the wrong-way step: tried, not kept.** MOS-triode
+  resistors with 2 pF MOS capacitors on the n-side feeds (n1, n2, pn1, pn2) and the d side (d1, d2): the
+  best (n side 8 / 2.5 um, d side 3 um) took the wrong-way excursion at ss_hot from 1.76 / 3.48 dB to
+  0.05 / 0.70 dB, but settle_down to 2.035 us at tt and 2.175 us at ff_hot (step bench, drawn core);
+  the n side alone: 4.2 dB and 2.08 / 2.21 us. Cause: the MOS resistors move about three times over the
+  corners, a long d-side delay overshoots the up step and the RC tails slow the down step. Open: a delay
+  that holds over the corners wants res_high_po, which layout/expcore.py does not draw yet.
 - **Loops interleaved in one row each doubled the wiring**: each four-loop-core loop drawn as a row of
   half-width fingers A B C D D C B A (the form of the next core's loops) made the divider's row of 26
   fingers 530 um long, the core 563 x 376 um (0.212 mm2 against 0.118), and every net's extracted wiring
