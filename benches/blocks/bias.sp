@@ -42,7 +42,7 @@ echo "ivdd_ua = $&ivdd"
 * least room: Vds - Vdsat of every MOS in the cell (at the operating point); the device is named
 set nm = sky130_fd_pr__nfet_01v8_lvt
 set pm = sky130_fd_pr__pfet_01v8_lvt
-set nlist = ( xmn0 xmnc0 xmn1 xmnc1 xmn2 xmnc2 )
+set nlist = ( xmn0 xmnc0 xmn1 xmnc1 xmn2 )
 set plist = ( xmpb xmp0 xmpc0 xmp1 xmpc1 xmp2 xmpc2 xmp3 xmpc3 xmp4 xmpc4 xmp5 xmpc5 )
 let worst = 10
 set wdev = none
