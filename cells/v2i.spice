@@ -16,10 +16,7 @@ XMT2 s2 ib vss vss sky130_fd_pr__nfet_01v8_lvt w=65 l=5 ad=18.85 as=18.85 pd=130
 * error of their drain, about 0.6 V above the diode's, to a few percent of 0.2 Iref
 XMF1 dp ib vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMF2 dn ib vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* --- cascode-bias branch: a 0.2 Iref copy (10/5) into a weak pfet diode (2/4, about 0.25 V above the
-* cascodes' Vsg at tt), so pc sits a mirror Vsdsat plus margin below the mirrors' source voltage
-XMNB pc ib vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPB pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* --- cascode bias, one for each side, following that side's current (below, after the loads)
 * --- input pair: 40/1.25 (W*L = 50 um2) runs near weak inversion, so dVgs stays small against Vd and
 * the low gate (0.75 V at x = -2) still leaves its tail room
 XM1 dp vctlp s1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -39,21 +36,64 @@ XRC10 r9 r10 vss sky130_fd_pr__res_high_po w=1 l=8.45
 XRC11 r10 r11 vss sky130_fd_pr__res_high_po w=1 l=8.45
 XRC12 r11 r12 vss sky130_fd_pr__res_high_po w=1 l=8.45
 XRC13 r12 s2 vss sky130_fd_pr__res_high_po w=1 l=8.45
-* --- load diodes, wide-swing cascoded: mirror 20/2 (overdrive about 0.2 V at 11.5 uA, so the drain
-* stays high enough for the high gate's device), cascode 20/1
-XMLP mlp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMLPC dp pc mlp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMLN mln dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMLNC dn pc mln vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* --- load diodes, wide-swing cascoded: mirror 20/3 (overdrive about 0.25 V at 13 uA at tt, so the drain
+* stays high enough for the high gate's device at ss_cold; L = 3 for a higher threshold at ff_hot, where
+* the unit's Vsg at the low end, 0.35 Iref, must hold both its own Vdsat and its cascode's), cascode 80/1
+* (weak inversion: Vdsat about 0.09 V at ff_hot)
+XMLP mlp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMLPC dp pcp mlp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMLN mln dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMLNC dn pcn mln vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * --- outputs: 1:1 copies, the same mirror and cascode units
-XMOP mop dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMOPC ixp pc mop vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMON mon dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMONC ixn pc mon vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* estimated wire loads
+XMOP mop dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMOPC ixp pcp mop vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMON mon dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMONC ixn pcn mon vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* --- cascode bias of each side: a pfet diode 1/1 carries half that side's current (a half-unit pfet copy
+* 10/3 of the load diode, cascoded like it, into an nfet diode 10/5, copied 1:1 onto pcp) plus a floor of
+* 0.04 Iref (2/5 against 50/5: no zero-current state, as pcp falls with no copy and turns the cascodes
+* on). Its Vsg grows with the side's current as the unit's Vdsat does, so the unit's Vsd (Vsg(XMPBP)
+* less a cascode's Vsg) follows it over 0.35..2.65 Iref, and the diode's cascode (the unit's Vsg less the
+* unit's Vsd) keeps room at the low end; L = 1 against the unit's 3 lowers this diode's Vsg at ff_hot
+* against the unit's. A fixed bias (a 2/4 diode at 0.2 Iref) could not hold a 7.6:1 current span: the
+* units fell 0.16-0.21 V into triode at the high end at every corner.
+XSP pcp ib vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQP mqp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XQPC gqp pcp mqp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XDP gqp gqp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XKP pcp gqp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPBP pcp pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN pcn ib vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQN mqn dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XQNC gqn pcn mqn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XDN gqn gqn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XKN pcn gqn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPBN pcn pcn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* estimated wire loads (the wiring's, not the design's)
 Cw_s1 s1 vss 5f
 Cw_s2 s2 vss 5f
 Cw_dp dp vss 5f
 Cw_dn dn vss 5f
-Cw_pc pc vss 2f
+Cw_r1 r1 vss 2f
+Cw_r2 r2 vss 2f
+Cw_r3 r3 vss 2f
+Cw_r4 r4 vss 2f
+Cw_r5 r5 vss 2f
+Cw_r6 r6 vss 2f
+Cw_r7 r7 vss 2f
+Cw_r8 r8 vss 2f
+Cw_r9 r9 vss 2f
+Cw_r10 r10 vss 2f
+Cw_r11 r11 vss 2f
+Cw_r12 r12 vss 2f
+Cw_mlp mlp vss 2f
+Cw_mln mln vss 2f
+Cw_mop mop vss 2f
+Cw_mon mon vss 2f
+Cw_pcp pcp vss 2f
+Cw_pcn pcn vss 2f
+Cw_mqp mqp vss 2f
+Cw_mqn mqn vss 2f
+Cw_gqp gqp vss 2f
+Cw_gqn gqn vss 2f
 .ends v2i

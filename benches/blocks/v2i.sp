@@ -28,10 +28,10 @@ Cwn ln 0 20f
 .control
 set num_threads=1
 save all
-foreach d ( xmnr xmt1 xmt2 xmf1 xmf2 xmnb xm1 xm2 )
+foreach d ( xmnr xmt1 xmt2 xmf1 xmf2 xsp xsn xdp xkp xdn xkn xm1 xm2 )
   save @m.xdut.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 end
-foreach d ( xmpb xmlp xmlpc xmln xmlnc xmop xmopc xmon xmonc )
+foreach d ( xmpbp xmpbn xqp xqpc xqn xqnc xmlp xmlpc xmln xmlnc xmop xmopc xmon xmonc )
   save @m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 end
 dc Vd -0.45 0.45 0.005
@@ -66,8 +66,8 @@ print sumerr[0] sumerr[45] sumerr[90] sumerr[135] sumerr[180] > sumerr.txt
 * least room: Vds - Vdsat of every MOS in the cell (over the sweep where abs(x) <= 2.3); the device is named
 set nm = sky130_fd_pr__nfet_01v8_lvt
 set pm = sky130_fd_pr__pfet_01v8_lvt
-set nlist = ( xmnr xmt1 xmt2 xmf1 xmf2 xmnb xm1 xm2 )
-set plist = ( xmpb xmlp xmlpc xmln xmlnc xmop xmopc xmon xmonc )
+set nlist = ( xmnr xmt1 xmt2 xmf1 xmf2 xsp xsn xdp xkp xdn xkn xm1 xm2 )
+set plist = ( xmpbp xmpbn xqp xqpc xqn xqnc xmlp xmlpc xmln xmlnc xmop xmopc xmon xmonc )
 let inroom = abs(x) le 2.3
 let worst = 10
 set wdev = none
