@@ -38,37 +38,38 @@ XRC12 r11 r12 vss sky130_fd_pr__res_high_po w=1 l=8.45
 XRC13 r12 s2 vss sky130_fd_pr__res_high_po w=1 l=8.45
 * --- load diodes, wide-swing cascoded: mirror 20/3 (overdrive about 0.25 V at 13 uA at tt, so the drain
 * stays high enough for the high gate's device at ss_cold; L = 3 for a higher threshold at ff_hot, where
-* the unit's Vsg at the low end, 0.35 Iref, must hold both its own Vdsat and its cascode's), cascode 80/1
-* (weak inversion: Vdsat about 0.09 V at ff_hot)
+* the unit's Vsg at the low end, 0.35 Iref, must hold both its own Vdsat and its cascode's), cascode 40/0.5
+* (weak inversion: Vdsat about 0.09 V at ff_hot; short, so the gates on each pc node stay small: 80/1
+* cascodes gave more room but moved settle_down at ss_hot from 1.989 to 1.997 us, step bench)
 XMLP mlp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMLPC dp pcp mlp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMLPC dp pcp mlp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMLN mln dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMLNC dn pcn mln vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMLNC dn pcn mln vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * --- outputs: 1:1 copies, the same mirror and cascode units
 XMOP mop dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMOPC ixp pcp mop vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMOPC ixp pcp mop vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMON mon dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMONC ixn pcn mon vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* --- cascode bias of each side: a pfet diode 1/1 carries half that side's current (a half-unit pfet copy
+XMONC ixn pcn mon vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* --- cascode bias of each side: a pfet diode 1/0.7 carries half that side's current (a half-unit pfet copy
 * 10/3 of the load diode, cascoded like it, into an nfet diode 10/5, copied 1:1 onto pcp) plus a floor of
 * 0.04 Iref (2/5 against 50/5: no zero-current state, as pcp falls with no copy and turns the cascodes
 * on). Its Vsg grows with the side's current as the unit's Vdsat does, so the unit's Vsd (Vsg(XMPBP)
 * less a cascode's Vsg) follows it over 0.35..2.65 Iref, and the diode's cascode (the unit's Vsg less the
-* unit's Vsd) keeps room at the low end; L = 1 against the unit's 3 lowers this diode's Vsg at ff_hot
+* unit's Vsd) keeps room at the low end; L = 0.7 against the unit's 3 lowers this diode's Vsg at ff_hot
 * against the unit's. A fixed bias (a 2/4 diode at 0.2 Iref) could not hold a 7.6:1 current span: the
 * units fell 0.16-0.21 V into triode at the high end at every corner.
 XSP pcp ib vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQP mqp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XQPC gqp pcp mqp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XQPC gqp pcp mqp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XDP gqp gqp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XKP pcp gqp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPBP pcp pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPBP pcp pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN pcn ib vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQN mqn dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XQNC gqn pcn mqn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XQNC gqn pcn mqn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XDN gqn gqn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XKN pcn gqn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPBN pcn pcn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPBN pcn pcn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * estimated wire loads (the wiring's, not the design's)
 Cw_s1 s1 vss 5f
 Cw_s2 s2 vss 5f
