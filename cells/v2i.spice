@@ -4,6 +4,10 @@
 * carries a fixed 0.2 Iref sink, and is copied 1:1 to its output:
 *   ixp = (1.3 + 0.2) Iref + iR,  ixn = 1.5 Iref - iR,  Ix = ixp - ixn = 2 iR,  ixp + ixn = 3 Iref.
 * Full steering (iR = 1.3 Iref) stops x at +/-2.6, short of the Pade pole at x = 3.
+* Figures (blk_v2i, schematic, tt / ss_cold / ss_hot / ff_hot): least_room_v 0.061 / 0.059 / 0.068 /
+* 0.054 V over abs(x) <= 2.3; x_at_vmax 2.526 / 2.460 / 2.302 / 2.571. The sum ixp + ixn against the Iref
+* the cell receives (a private run of the blk_v2i circuit reading the iref node): at most 0.071 / 0.004 /
+* 0.066 / 0.122 Iref off over abs(x) <= 2 (the former cell: 0.075 / 0.004 / 0.068 / 0.136).
 * Units: um. ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 .subckt v2i vctlp vctln ib ixp ixn vdd vss
 * --- reference: Iref from bias into a wide diode (50/5: moderate inversion, Vgs near Vt, so the tails
@@ -40,7 +44,8 @@ XRC13 r12 s2 vss sky130_fd_pr__res_high_po w=1 l=8.45
 * stays high enough for the high gate's device at ss_cold; L = 3 for a higher threshold at ff_hot, where
 * the unit's Vsg at the low end, 0.35 Iref, must hold both its own Vdsat and its cascode's), cascode 40/0.5
 * (weak inversion: Vdsat about 0.09 V at ff_hot; short, so the gates on each pc node stay small: 80/1
-* cascodes gave more room but moved settle_down at ss_hot from 1.989 to 1.997 us, step bench)
+* cascodes gave more room but moved settle_down from 1.989 to 1.997 us: step bench, ss_hot, drawn core
+* as extracted, the rest schematic)
 XMLP mlp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMLPC dp pcp mlp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMLN mln dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
