@@ -153,15 +153,26 @@ XPCQB v3 vcp pm_QB vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100
 XMSF3 vdd v3 vt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one ib unit
 XMSB3 vt ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
-* sink of p: 120/1, weak inversion, saturated from ~0.1 V
-XMT p vt vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* sink of p: 30/1, weak inversion, saturated from ~0.1 V
+XMT p vt vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* fixed sinks of p: 4 ib units (2 Iref) and 6 ixn units (ixn)
+XMPB1 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPB2 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPB3 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPB4 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPN1 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPN2 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPN3 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPN4 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPN5 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPN6 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * ---- compensation: MOS capacitors (kit nfet 20/20, gate on the node, channel at vss, about 3.4 pF)
 * ---- make the two high-impedance feedback nodes vf and v3 the dominant poles of the follower loops;
 * ---- each in series with res_high_po 1/40 (about 13 kOhm), a zero near 3.5 MHz that takes back the
 * ---- phase of the follower, mirror and loop-gate poles (2-6 MHz). Without it the loop f rings at x = -2
 * ---- (blk_polysyn, tt: settle_f_xm2_us above 3.7); 1/75 and 1/150 put the zero too low and ring at
 * ---- x <= -2; 1/40 keeps the overshoot of both loops at or under 5% at x = -2.6, -2, +2, +2.6 (tt).
-XCF vss cfz vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCF vss cfz vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XRCF vf cfz vss sky130_fd_pr__res_high_po w=1 l=40
 XC3 vss c3z vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRC3 v3 c3z vss sky130_fd_pr__res_high_po w=1 l=40
