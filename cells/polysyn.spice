@@ -79,9 +79,12 @@ XMRS4 r rsg vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 * res_high_po 1/75: about 25 kOhm (325 Ohm/sq and heads) at 10 uA
 XRR r vss vss sky130_fd_pr__res_high_po w=1 l=75
 * follower vf -> vs (a level shift of one Vgs so that vf keeps ML2 saturated) and its Iref/2 sink
-XMSF vdd vf vs vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* one ib unit
-XMSB vs ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMSF vdd vf vs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* four ib units
+XMSBF1 vs ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMSBF2 vs ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMSBF3 vs ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMSBF4 vs ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * ---- forcing currents of the loop. nfet units (gates ixp, ixn, vs) sink through one cascode
 * ---- into wide-swing pfet_01v8 diodes; pfet unit 50/1 (W*L = 50 um2; wide and short so that a diode
 * ---- takes ~1.1 V at ss_cold), cascode 25/0.5 per unit. B = (2/3)(ixp + ixn) = 2 Iref;
@@ -172,7 +175,7 @@ XMPN6 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=
 * ---- phase of the follower, mirror and loop-gate poles (2-6 MHz). Without it the loop f rings at x = -2
 * ---- (blk_polysyn, tt: settle_f_xm2_us above 3.7); 1/75 and 1/150 put the zero too low and ring at
 * ---- x <= -2; 1/40 keeps the overshoot of both loops at or under 5% at x = -2.6, -2, +2, +2.6 (tt).
-XCF vss cfz vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XCF vss cfz vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRCF vf cfz vss sky130_fd_pr__res_high_po w=1 l=40
 XC3 vss c3z vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRC3 v3 c3z vss sky130_fd_pr__res_high_po w=1 l=40

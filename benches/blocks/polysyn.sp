@@ -52,7 +52,7 @@ let iref = 5e-6
 set nm = sky130_fd_pr__nfet_01v8_lvt
 set pm = sky130_fd_pr__pfet_01v8
 * loop, mirror and cascode devices whose room is checked (the diodes need none)
-set nlist = ( xml1 xml2 xml3 xml4 xmrs1 xmsf xmsb xmb1 xmb5 xnjp1 xnjq1 xnjy1 xncj xnbp1 xnbq1 xncb xnqq1 xnqp1 xnqy1 xncq xmsf3 xmsb3 xmt xmxpc xmxnc xnn1p1 xncn1 xnd2p1 xncd2 xnn2p1 xnn2y1 xncn2 xnd1p1 xnd1y1 xncd1 )
+set nlist = ( xml1 xml2 xml3 xml4 xmrs1 xmsf xmsbf1 xmb1 xmb5 xnjp1 xnjq1 xnjy1 xncj xnbp1 xnbq1 xncb xnqq1 xnqp1 xnqy1 xncq xmsf3 xmsb3 xmt xmxpc xmxnc xnn1p1 xncn1 xnd2p1 xncd2 xnn2p1 xnn2y1 xncn2 xnd1p1 xnd1y1 xncd1 )
 set plist = ( xmb3 xprs xpq1 xpcq xpqb1 xpcqb xpj1 xpcj xpja1 xpcja xpb1 xpcb xpbf1 xpcbf xpb41 xpcb4 xpn11 xpcn1 xpn1o1 xpcn1o xpn1h1 xpcn1h xpd21 xpcd2 xpd2o1 xpcd2o xpd2h1 xpcd2h xpn21 xpcn2 xpn2o1 xpcn2o xpd11 xpcd1 xpd1o1 xpcd1o )
 set en1 = 0
 set ed1 = 0
