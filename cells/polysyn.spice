@@ -79,7 +79,7 @@ XMRS4 r rsg vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 * res_high_po 1/75: about 25 kOhm (325 Ohm/sq and heads) at 10 uA
 XRR r vss vss sky130_fd_pr__res_high_po w=1 l=75
 * follower vf -> vs (a level shift of one Vgs so that vf keeps ML2 saturated) and its Iref/2 sink
-XMSF vdd vf vs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMSF vdd vf vs vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=3 ad=1.508 as=1.508 pd=10.98 ps=10.98
 * four ib units
 XMSBF1 vs ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMSBF2 vs ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
@@ -157,8 +157,8 @@ XMSF3 vdd v3 vt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 
 * one ib unit
 XMSB3 vt ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * sink of p: 30/1, weak inversion, saturated from ~0.1 V
-XMT p vt vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* fixed sinks of p: 4 ib units (2 Iref) and 6 ixn units (ixn)
+XMT p vt vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+* fixed sinks of p: 4 ib units (2 Iref) and 3 ixn units (ixn/2)
 XMPB1 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMPB2 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMPB3 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
@@ -166,9 +166,6 @@ XMPB4 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8
 XMPN1 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMPN2 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMPN3 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
-XMPN4 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
-XMPN5 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
-XMPN6 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * ---- compensation: MOS capacitors (kit nfet 20/20, gate on the node, channel at vss, about 3.4 pF)
 * ---- make the two high-impedance feedback nodes vf and v3 the dominant poles of the follower loops;
 * ---- each in series with res_high_po 1/40 (about 13 kOhm), a zero near 3.5 MHz that takes back the
