@@ -153,12 +153,13 @@ XPQB1 pm_QB pqg vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.
 XPQB2 pm_QB pqg vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XPCQB v3 vcp pm_QB vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * follower for v3, 2/3
-XMSF3 vdd v3 vt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* one ib unit
+XMSF3 vdd v3 vt vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* one ib unit and one ixn unit
 XMSB3 vt ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMSN3 vt ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * sink of p: 30/1, weak inversion, saturated from ~0.1 V
-XMT p vt vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
-* fixed sinks of p: 4 ib units (2 Iref) and 3 ixn units (ixn/2)
+XMT p vt vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* fixed sinks of p: 4 ib units (2 Iref) and 6 ixn units (ixn)
 XMPB1 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMPB2 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMPB3 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
@@ -166,6 +167,9 @@ XMPB4 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8
 XMPN1 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMPN2 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMPN3 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPN4 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPN5 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPN6 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * ---- compensation: MOS capacitors (kit nfet 20/20, gate on the node, channel at vss, about 3.4 pF)
 * ---- make the two high-impedance feedback nodes vf and v3 the dominant poles of the follower loops;
 * ---- each in series with res_high_po 1/40 (about 13 kOhm), a zero near 3.5 MHz that takes back the
