@@ -9,12 +9,16 @@
 * (v3 -> vt -> MT) sinks at p what makes L3 carry Ib = ixn + (ixp+ixn)/6 + Y. Then Y = Ix^2/(16 B) =
 * Ix^2/(32 Iref) = 3 Y-units, and 16 Y-units make S. Over |x| <= 2, Ia and Ib span 1.125..3.125 Iref.
 * The grounded pair sits on a rail r ~ 0.25 V (a (4/3) ixp sink and a res_high_po); the rail cancels.
-* Both follower loops are compensated by MOS capacitors at vf and v3.
-* Figures (blk_polysyn, schematic, tt / ss_cold / ss_hot / ff_hot): err_d1 0.021 / 0.023 / 0.039 /
-* 0.029 Iref (0.0077 is the 0.10 dB share; open); each follower loop's step overshoot 5.3% or less at
-* x = -2.6, -2, +2, +2.6, settling 0.39-1.24 us; at x = 0 loop f, whose Y units carry almost nothing, creeps
-* (26-45% overshoot, 2.9-3.1 us); least_room_v 0.072 / 0.055 / -0.032 / -0.046 V (input cascodes at low
-* input current, hot corners; open). Under mismatch (30 samples, tt) err_d1 spans 0.015-0.47 Iref.
+* Both follower loops are compensated by MOS capacitors at vf and v3. Fixed copies (2 Iref and ixn) sink
+* most of p's current, so that MT, which closes loop f3, carries about 0.5 Iref + Y and has a fifth of the
+* gm it had with the whole of B + Ib: loop f3's unity gain falls below loop f's poles.
+* Figures (blk_polysyn, schematic, --samples 0, tt / ss_cold / ss_hot / ff_hot): err_d1 0.0198 / 0.0232 /
+* 0.0377 / 0.0240 Iref (0.0077 is the 0.10 dB share; open); err_n2 0.0198 / 0.0219 / 0.0384 / 0.0272;
+* least_room_v 0.072 / 0.063 / -0.032 / -0.046 V (input cascodes at low input current, hot corners; open).
+* Least phase margin by double injection (blk_polysyn_pm, schematic, over x = -2.6, -2, 0, +2, +2.6,
+* tt / ss_cold / ss_hot / ff_hot): loop f 57.3 / 62.4 / 57.2 / 51.3 deg, unity gain 0.03-1.6 MHz;
+* loop f3 60.8 / 71.0 / 60.7 / 52.0 deg, unity gain 1.2-3.5 MHz.
+* Under mismatch (30 samples, tt, an earlier form) err_d1 spanned 0.015-0.47 Iref; not rerun.
 * Units: um (kit scale). ad = as = 0.29 W, pd = ps = 2 (W + 0.29). No m=: ratios are unit counts.
 .subckt polysyn ixp ixn ib n1 d1 n2 d2 vdd vss
 * ---- input diodes: nfet unit 4.2/12 (W*L = 50 um2 for matching; W/L 0.35 keeps the unit in strong
@@ -35,7 +39,7 @@ XMXN4 xnd ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 p
 XMXN5 xnd ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMXN6 xnd ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMXNC ixn vcn xnd vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* ib diode: two units, Iref/2 each; its copies bias the cascodes and the followers only
+* ib diode: two units, Iref/2 each; its copies bias the cascodes and the followers, and sink 2 Iref at p
 XMIB1 ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMIB2 ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * ---- bias: cascode gates. vcn holds the nfet unit drains near 0.3 V; vcp holds the pfet units'
@@ -78,7 +82,10 @@ XMRS3 r rsg vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 XMRS4 r rsg vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * res_high_po 1/75: about 25 kOhm (325 Ohm/sq and heads) at 10 uA
 XRR r vss vss sky130_fd_pr__res_high_po w=1 l=75
-* follower vf -> vs (a level shift of one Vgs so that vf keeps ML2 saturated) and its Iref/2 sink
+* follower vf -> vs (a level shift of one Vgs so that vf keeps ML2 saturated) and its 2 Iref sink: four
+* times the current of the earlier 1.5/3 on one ib unit moves the pole of vs (38 Y-unit gates) from about
+* 1.6 to 5 MHz; loop f 43.1 -> 51.3 deg least (blk_polysyn_pm, ff_hot, x = -2.6 / +2.6, schematic). 5.2/3
+* holds vf within 8 mV of the earlier level (6/3: 22 mV lower, err_d1 0.026 at ss_cold, blk_polysyn)
 XMSF vdd vf vs vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=3 ad=1.508 as=1.508 pd=10.98 ps=10.98
 * four ib units
 XMSBF1 vs ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
@@ -152,14 +159,22 @@ XPCQ pqg vcp pm_Q vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.
 XPQB1 pm_QB pqg vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XPQB2 pm_QB pqg vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XPCQB v3 vcp pm_QB vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* follower for v3, 2/3
+* follower for v3, 3/3 on an ib unit and an ixn unit (Iref/2 + ixn/6): its Vgs, so v3 (ML3's drain),
+* falls with x about as it did when MT carried B + Ib (v3 -2 -> +2: -35 mV at ss_cold, op); with v3 flat
+* err_d1 was 0.027 at ss_cold, 0.040 at ss_hot (blk_polysyn, schematic)
 XMSF3 vdd v3 vt vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* one ib unit and one ixn unit
 XMSB3 vt ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMSN3 vt ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
-* sink of p: 30/1, weak inversion, saturated from ~0.1 V
+* sink of p: 20/1, weak inversion, saturated from ~0.1 V; it carries what the fixed sinks leave, about
+* 0.5 Iref + Y (0.55-1.4 Iref, op at x = -2.6, 0, +2.6, four corners). Its gm (57-127 uS against
+* 290-710 uS as the 120/1 sink of B + Ib) sets loop f3's gain above its compensation zero, gm x (ML3's
+* part of p) x 13 kOhm: unity gain 1.2-3.5 MHz against 8-22 MHz, least margin 52.0 deg against 19.9
+* (blk_polysyn_pm, four corners, schematic).
+* 20/1 puts v3 near its earlier level at x = 0 (30/1: 25 mV lower)
 XMT p vt vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* fixed sinks of p: 4 ib units (2 Iref) and 6 ixn units (ixn)
+* fixed sinks of p: 4 ib units (2 Iref) and 6 ixn units (ixn), copies outside every loop: their error is
+* MT's, which the loop absorbs; with ixn taken whole, a step of x asks little of loop f3. Their drains at p
+* (0.18-0.34 V) leave the ixn units near triode at ff_hot, x = -2.6, where MT then carries 1.4 Iref
 XMPB1 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMPB2 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMPB3 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
