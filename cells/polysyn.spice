@@ -12,12 +12,15 @@
 * Both follower loops are compensated by MOS capacitors at vf and v3. Fixed copies (2 Iref and ixn) sink
 * most of p's current, so that MT, which closes loop f3, carries about 0.5 Iref + Y and has a fifth of the
 * gm it had with the whole of B + Ib: loop f3's unity gain falls below loop f's poles.
-* Figures (blk_polysyn, schematic, --samples 0, tt / ss_cold / ss_hot / ff_hot): err_d1 0.0198 / 0.0232 /
-* 0.0377 / 0.0240 Iref (0.0077 is the 0.10 dB share; open); err_n2 0.0198 / 0.0219 / 0.0384 / 0.0272;
-* least_room_v 0.072 / 0.063 / -0.032 / -0.046 V (input cascodes at low input current, hot corners; open).
+* Figures (blk_polysyn, schematic, --samples 0, tt / ss_cold / ss_hot / ff_hot): err_d1 0.0200 / 0.0266 /
+* 0.0404 / 0.0268 Iref (0.0077 is the 0.10 dB share; open; the earlier form: 0.0207 / 0.0235 / 0.0393 /
+* 0.0285); err_n2 0.0202 / 0.0253 / 0.0411 / 0.0301; least_room_v 0.072 / 0.062 / -0.032 / -0.046 V
+* (input cascodes at low input current, hot corners; open). In the amplifier (schematic, the core as
+* extracted): step.settle_down_us 1.984 us at ss_hot (1.987 with the earlier form).
 * Least phase margin by double injection (blk_polysyn_pm, schematic, over x = -2.6, -2, 0, +2, +2.6,
-* tt / ss_cold / ss_hot / ff_hot): loop f 57.3 / 62.4 / 57.2 / 51.3 deg, unity gain 0.03-1.6 MHz;
-* loop f3 60.8 / 71.0 / 60.7 / 52.0 deg, unity gain 1.2-3.5 MHz.
+* tt / ss_cold / ss_hot / ff_hot): loop f 57.2 / 62.3 / 57.1 / 51.1 deg, unity gain 0.03-1.6 MHz;
+* loop f3 60.4 / 70.6 / 60.4 / 51.7 deg, unity gain 1.2-3.5 MHz (earlier form: f 45.3 / 48.9 / 46.6 /
+* 43.1, f3 31.8 / 19.9 / 30.0 / 38.1 deg).
 * Under mismatch (30 samples, tt, an earlier form) err_d1 spanned 0.015-0.47 Iref; not rerun.
 * Units: um (kit scale). ad = as = 0.29 W, pd = ps = 2 (W + 0.29). No m=: ratios are unit counts.
 .subckt polysyn ixp ixn ib n1 d1 n2 d2 vdd vss
@@ -84,7 +87,7 @@ XMRS4 r rsg vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 XRR r vss vss sky130_fd_pr__res_high_po w=1 l=75
 * follower vf -> vs (a level shift of one Vgs so that vf keeps ML2 saturated) and its 2 Iref sink: four
 * times the current of the earlier 1.5/3 on one ib unit moves the pole of vs (38 Y-unit gates) from about
-* 1.6 to 5 MHz; loop f 43.1 -> 51.3 deg least (blk_polysyn_pm, ff_hot, x = -2.6 / +2.6, schematic). 5.2/3
+* 1.6 to 5 MHz; loop f 43.1 -> 51.1 deg least (blk_polysyn_pm, ff_hot, x = -2.6 / +2.6, schematic). 5.2/3
 * holds vf within 8 mV of the earlier level (6/3: 22 mV lower, err_d1 0.026 at ss_cold, blk_polysyn)
 XMSF vdd vf vs vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=3 ad=1.508 as=1.508 pd=10.98 ps=10.98
 * four ib units
@@ -159,16 +162,16 @@ XPCQ pqg vcp pm_Q vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.
 XPQB1 pm_QB pqg vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XPQB2 pm_QB pqg vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XPCQB v3 vcp pm_QB vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* follower for v3, 3/3 on an ib unit and an ixn unit (Iref/2 + ixn/6): its Vgs, so v3 (ML3's drain),
-* falls with x about as it did when MT carried B + Ib (v3 -2 -> +2: -35 mV at ss_cold, op); with v3 flat
-* err_d1 was 0.027 at ss_cold, 0.040 at ss_hot (blk_polysyn, schematic)
-XMSF3 vdd v3 vt vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* follower for v3, 2/3 on one ib unit. v3 (ML3's drain) stays within 10 mV over x now that MT's current
+* hardly moves; a 3/3 follower on an ib and an ixn unit gave v3 back its earlier fall with x (-35 mV from
+* x = -2 to +2 at ss_cold, op) and err_d1 0.0232 / 0.0377 Iref at ss_cold / ss_hot (blk_polysyn), but v3
+* then moves in a step of x and step.settle_down_us read 2.058 us at ss_hot (against 1.983 so)
+XMSF3 vdd v3 vt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSB3 vt ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
-XMSN3 vt ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * sink of p: 20/1, weak inversion, saturated from ~0.1 V; it carries what the fixed sinks leave, about
 * 0.5 Iref + Y (0.55-1.4 Iref, op at x = -2.6, 0, +2.6, four corners). Its gm (57-127 uS against
 * 290-710 uS as the 120/1 sink of B + Ib) sets loop f3's gain above its compensation zero, gm x (ML3's
-* part of p) x 13 kOhm: unity gain 1.2-3.5 MHz against 8-22 MHz, least margin 52.0 deg against 19.9
+* part of p) x 13 kOhm: unity gain 1.2-3.5 MHz against 8-22 MHz, least margin 51.7 deg against 19.9
 * (blk_polysyn_pm, four corners, schematic).
 * 20/1 puts v3 near its earlier level at x = 0 (30/1: 25 mV lower)
 XMT p vt vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
