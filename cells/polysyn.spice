@@ -193,7 +193,11 @@ XMPN6 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=
 * ---- each in series with res_high_po 1/40 (about 13 kOhm), a zero near 3.5 MHz that takes back the
 * ---- phase of the follower, mirror and loop-gate poles (2-6 MHz). Without it the loop f rings at x = -2
 * ---- (blk_polysyn, tt: settle_f_xm2_us above 3.7); 1/75 and 1/150 put the zero too low and ring at
-* ---- x <= -2; 1/40 keeps the overshoot of both loops at or under 5% at x = -2.6, -2, +2, +2.6 (tt).
+* ---- x <= -2; 1/40 kept the overshoot of both loops at or under 5% at x = -2.6, -2, +2, +2.6 (tt, the
+* ---- earlier form). Now (blk_polysyn, schematic) vs and vt settle in 0.30-1.37 us after a 0.02 step of x
+* ---- away from x = 0; vt's overshoot reads 53-73% at x = +2.6, of a final move that the p sinks make
+* ---- small. Smaller capacitors (14/14 at v3, 17/17 at vf) cost margin: f 42.4, f3 36.2 deg at ff_hot,
+* ---- x = +2.6 (blk_polysyn_pm); 14/14 at v3 alone still left step.settle_down_us at 2.02 us (ss_hot).
 XCF vss cfz vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRCF vf cfz vss sky130_fd_pr__res_high_po w=1 l=40
 XC3 vss c3z vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
