@@ -197,7 +197,8 @@ XMPN6 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=
 * ---- earlier form). Now (blk_polysyn, schematic) vs and vt settle in 0.30-1.37 us after a 0.02 step of x
 * ---- away from x = 0; vt's overshoot reads 53-73% at x = +2.6, of a final move that the p sinks make
 * ---- small. Smaller capacitors (14/14 at v3, 17/17 at vf) cost margin: f 42.4, f3 36.2 deg at ff_hot,
-* ---- x = +2.6 (blk_polysyn_pm); 14/14 at v3 alone still left step.settle_down_us at 2.02 us (ss_hot).
+* ---- x = +2.6 (blk_polysyn_pm); 14/14 at v3 alone left settle_down at 2.02 us with the 3/3 follower
+* ---- below (a private copy of the step deck at ss_hot, not rerun with this form).
 XCF vss cfz vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRCF vf cfz vss sky130_fd_pr__res_high_po w=1 l=40
 XC3 vss c3z vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
