@@ -9,12 +9,19 @@
 * (v3 -> vt -> MT) sinks at p what makes L3 carry Ib = ixn + (ixp+ixn)/6 + Y. Then Y = Ix^2/(16 B) =
 * Ix^2/(32 Iref) = 3 Y-units, and 16 Y-units make S. Over |x| <= 2, Ia and Ib span 1.125..3.125 Iref.
 * The grounded pair sits on a rail r ~ 0.25 V (a (4/3) ixp sink and a res_high_po); the rail cancels.
-* Both follower loops are compensated by MOS capacitors at vf and v3.
-* Figures (blk_polysyn, schematic, tt / ss_cold / ss_hot / ff_hot): err_d1 0.021 / 0.023 / 0.039 /
-* 0.029 Iref (0.0077 is the 0.10 dB share; open); each follower loop's step overshoot 5.3% or less at
-* x = -2.6, -2, +2, +2.6, settling 0.39-1.24 us; at x = 0 loop f, whose Y units carry almost nothing, creeps
-* (26-45% overshoot, 2.9-3.1 us); least_room_v 0.072 / 0.055 / -0.032 / -0.046 V (input cascodes at low
-* input current, hot corners; open). Under mismatch (30 samples, tt) err_d1 spans 0.015-0.47 Iref.
+* Both follower loops are compensated by MOS capacitors at vf and v3. Fixed copies (2 Iref and ixn) sink
+* most of p's current, so that MT, which closes loop f3, carries about 0.5 Iref + Y and has a fifth of the
+* gm it had with the whole of B + Ib: loop f3's unity gain falls below loop f's poles.
+* Figures (blk_polysyn, schematic, --samples 0, tt / ss_cold / ss_hot / ff_hot): err_d1 0.0200 / 0.0266 /
+* 0.0404 / 0.0268 Iref (0.0077 is the 0.10 dB share; open; the earlier form: 0.0207 / 0.0235 / 0.0393 /
+* 0.0285); err_n2 0.0202 / 0.0253 / 0.0411 / 0.0301; least_room_v 0.072 / 0.062 / -0.032 / -0.046 V
+* (input cascodes at low input current, hot corners; open). In the amplifier (schematic, the core as
+* extracted): step.settle_down_us 1.984 us at ss_hot (1.987 with the earlier form).
+* Least phase margin by double injection (blk_polysyn_pm, schematic, over x = -2.6, -2, 0, +2, +2.6,
+* tt / ss_cold / ss_hot / ff_hot): loop f 57.2 / 62.3 / 57.1 / 51.1 deg, unity gain 0.03-1.6 MHz;
+* loop f3 60.4 / 70.6 / 60.4 / 51.7 deg, unity gain 1.2-3.5 MHz (earlier form: f 45.3 / 48.9 / 46.6 /
+* 43.1, f3 31.8 / 19.9 / 30.0 / 38.1 deg).
+* Under mismatch (30 samples, tt, an earlier form) err_d1 spanned 0.015-0.47 Iref; not rerun.
 * Units: um (kit scale). ad = as = 0.29 W, pd = ps = 2 (W + 0.29). No m=: ratios are unit counts.
 .subckt polysyn ixp ixn ib n1 d1 n2 d2 vdd vss
 * ---- input diodes: nfet unit 4.2/12 (W*L = 50 um2 for matching; W/L 0.35 keeps the unit in strong
@@ -35,7 +42,7 @@ XMXN4 xnd ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 p
 XMXN5 xnd ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMXN6 xnd ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMXNC ixn vcn xnd vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* ib diode: two units, Iref/2 each; its copies bias the cascodes and the followers only
+* ib diode: two units, Iref/2 each; its copies bias the cascodes and the followers, and sink 2 Iref at p
 XMIB1 ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMIB2 ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * ---- bias: cascode gates. vcn holds the nfet unit drains near 0.3 V; vcp holds the pfet units'
@@ -78,10 +85,16 @@ XMRS3 r rsg vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 XMRS4 r rsg vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * res_high_po 1/75: about 25 kOhm (325 Ohm/sq and heads) at 10 uA
 XRR r vss vss sky130_fd_pr__res_high_po w=1 l=75
-* follower vf -> vs (a level shift of one Vgs so that vf keeps ML2 saturated) and its Iref/2 sink
-XMSF vdd vf vs vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* one ib unit
-XMSB vs ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+* follower vf -> vs (a level shift of one Vgs so that vf keeps ML2 saturated) and its 2 Iref sink: four
+* times the current of the earlier 1.5/3 on one ib unit moves the pole of vs (38 Y-unit gates) from about
+* 1.6 to 5 MHz; loop f 43.1 -> 51.1 deg least (blk_polysyn_pm, ff_hot, x = -2.6 / +2.6, schematic). 5.2/3
+* holds vf within 8 mV of the earlier level (6/3: 22 mV lower, err_d1 0.026 at ss_cold, blk_polysyn)
+XMSF vdd vf vs vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=3 ad=1.508 as=1.508 pd=10.98 ps=10.98
+* four ib units
+XMSBF1 vs ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMSBF2 vs ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMSBF3 vs ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMSBF4 vs ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * ---- forcing currents of the loop. nfet units (gates ixp, ixn, vs) sink through one cascode
 * ---- into wide-swing pfet_01v8 diodes; pfet unit 50/1 (W*L = 50 um2; wide and short so that a diode
 * ---- takes ~1.1 V at ss_cold), cascode 25/0.5 per unit. B = (2/3)(ixp + ixn) = 2 Iref;
@@ -149,18 +162,43 @@ XPCQ pqg vcp pm_Q vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.
 XPQB1 pm_QB pqg vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XPQB2 pm_QB pqg vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XPCQB v3 vcp pm_QB vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* follower for v3, 2/3
+* follower for v3, 2/3 on one ib unit. v3 (ML3's drain) stays within 10 mV over x now that MT's current
+* hardly moves; a 3/3 follower on an ib and an ixn unit gave v3 back its earlier fall with x (-35 mV from
+* x = -2 to +2 at ss_cold, op) and err_d1 0.0232 / 0.0377 Iref at ss_cold / ss_hot (blk_polysyn), but v3
+* then moves in a step of x and step.settle_down_us read 2.058 us at ss_hot (against 1.983 so)
 XMSF3 vdd v3 vt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* one ib unit
 XMSB3 vt ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
-* sink of p: 120/1, weak inversion, saturated from ~0.1 V
-XMT p vt vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* sink of p: 20/1, weak inversion, saturated from ~0.1 V; it carries what the fixed sinks leave, about
+* 0.5 Iref + Y (0.55-1.4 Iref, op at x = -2.6, 0, +2.6, four corners). Its gm (57-127 uS against
+* 290-710 uS as the 120/1 sink of B + Ib) sets loop f3's gain above its compensation zero, gm x (ML3's
+* part of p) x 13 kOhm: unity gain 1.2-3.5 MHz against 8-22 MHz, least margin 51.7 deg against 19.9
+* (blk_polysyn_pm, four corners, schematic).
+* 20/1 puts v3 near its earlier level at x = 0 (30/1: 25 mV lower)
+XMT p vt vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* fixed sinks of p: 4 ib units (2 Iref) and 6 ixn units (ixn), copies outside every loop: their error is
+* MT's, which the loop absorbs; with ixn taken whole, a step of x asks little of loop f3. Their drains at p
+* (0.18-0.34 V) leave the ixn units near triode at ff_hot, x = -2.6, where MT then carries 1.4 Iref
+XMPB1 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPB2 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPB3 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPB4 p ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPN1 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPN2 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPN3 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPN4 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPN5 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMPN6 p ixn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=12 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * ---- compensation: MOS capacitors (kit nfet 20/20, gate on the node, channel at vss, about 3.4 pF)
 * ---- make the two high-impedance feedback nodes vf and v3 the dominant poles of the follower loops;
 * ---- each in series with res_high_po 1/40 (about 13 kOhm), a zero near 3.5 MHz that takes back the
 * ---- phase of the follower, mirror and loop-gate poles (2-6 MHz). Without it the loop f rings at x = -2
 * ---- (blk_polysyn, tt: settle_f_xm2_us above 3.7); 1/75 and 1/150 put the zero too low and ring at
-* ---- x <= -2; 1/40 keeps the overshoot of both loops at or under 5% at x = -2.6, -2, +2, +2.6 (tt).
+* ---- x <= -2; 1/40 kept the overshoot of both loops at or under 5% at x = -2.6, -2, +2, +2.6 (tt, the
+* ---- earlier form). Now (blk_polysyn, schematic) vs and vt settle in 0.30-1.37 us after a 0.02 step of x
+* ---- away from x = 0; vt's overshoot reads 53-73% at x = +2.6, of a final move that the p sinks make
+* ---- small. Smaller capacitors (14/14 at v3, 17/17 at vf) cost margin: f 42.4, f3 36.2 deg at ff_hot,
+* ---- x = +2.6 (blk_polysyn_pm); 14/14 at v3 alone left settle_down at 2.02 us with the 3/3 follower
+* ---- below (a private copy of the step deck at ss_hot, not rerun with this form).
 XCF vss cfz vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRCF vf cfz vss sky130_fd_pr__res_high_po w=1 l=40
 XC3 vss c3z vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
