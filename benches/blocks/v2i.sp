@@ -1,13 +1,16 @@
 RAMPEX block bench: v2i
 * Control from a 0.9 V common mode, each side through 10 kOhm; Iref from a bias cell fed by 5 uA with
-* 10 MOhm; ixp and ixn into the input diodes of the polysyn they feed (stand-in: nfet_01v8_lvt W=8 L=2
-* diodes with 20 fF wire load). Sweeps vd = vctlp - vctln over +/-0.45 V.
+* 10 MOhm, its ib output into the cell through a 0 V ammeter (Vib): x and sum_err are read against the
+* Iref the cell really receives, iu = |i(Vib)|, at every sweep point (no vector is named iref: one of
+* that name would shadow the node iref); ixp and ixn into the input diodes of the polysyn they feed
+* (stand-in: nfet_01v8_lvt W=8 L=2 diodes with 20 fF wire load). Sweeps vd = vctlp - vctln over +/-0.45 V.
 * least_room_v: the least Vds - Vdsat of every MOS in the cell over the sweep where abs(x) <= 2.3 (an
 * echo names the device).
 Vdd vdd 0 {vdd}
 Iref vdd iref 5u
 Rref vdd iref 10meg
-Xb iref ibv nc1 nc2 nc3 nc4 vdd 0 bias
+Xb iref ibb nc1 nc2 nc3 nc4 vdd 0 bias
+Vib ibb ibv 0
 XL1 nc1 nc1 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XL2 nc2 nc2 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XL3 nc3 nc3 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -35,11 +38,9 @@ foreach d ( xmpbp xmpbn xqp xqpc xqn xqnc xmlp xmlpc xmln xmlnc xmop xmopc xmon 
   save @m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 end
 dc Vd -0.45 0.45 0.005
-let iref = 5e-6
-let x = (i(Vmp) - i(Vmn))/iref
-* the current into bias: the bench source plus what its 10 MOhm adds
-let iin = 5e-6 + (v(vdd) - v(iref))/10e6
-let sumerr = (i(Vmp) + i(Vmn))/iin - 3
+let iu = abs(i(Vib))
+let x = (i(Vmp) - i(Vmn))/iu
+let sumerr = (i(Vmp) + i(Vmn))/iu - 3
 let vdv = v(vd)
 * x per volt from the two points either side of vd = 0
 let kx = (x[91] - x[89])/(vdv[91] - vdv[89])

@@ -12,6 +12,16 @@ Figures name their bench and corner; all are schematic runs.
 - **Bench read the input current wrong**: the 10 MOhm in parallel with the Iref source adds current into
   the cell; the first bench subtracted it. Fixed in benches/blocks/bias.sp.
 
+- **Cascode-bias copy in triode at ss_cold** (xmnc2, -0.156 V, blk_bias): it was cascoded like the
+  mirror's copies, but its drain pc (vdd - Vsg(XMPB)) sits at 0.47 V, and nothing needs that copy to be
+  accurate. Fix: a plain copy onto pc (0.37 V of room).
+- **The mirror diode's cascode in triode at ff_hot** (xmpc0, -0.08 V): in a wide-swing diode the unit and
+  its cascode share the unit's Vsg (0.52 V at ff_hot, pfet threshold 0.21 V); the 3/5 bias diode sat
+  0.4 V above it and left 0.12 V for a 20/2 cascode of 0.20 V Vdsat. Fix: 160/2 cascodes (weak
+  inversion, Vdsat about 0.1 V) and an 8/5 bias diode whose Vsg follows the unit's over the corners.
+  Tried: 40/0.5 cascodes: room met, copies 0.34 % high at tt (the short cascodes' drain-induced shift).
+  Now least_room_v 0.101 / 0.084 / 0.107 / 0.065 V (blk_bias, tt / ss_cold / ss_hot / ff_hot).
+
 ## v2i
 - **ixp + ixn 6% over 3 Iref** (blk_v2i, tt, first cut). Cause: the Iref copy from bias (then 4% high),
   and the pfet output copies 1.5% over their load diodes through the cascodes' DIBL at L = 1. Fix: the
@@ -44,6 +54,18 @@ The next converter (cells/next/v2i.spice, attempt (a), not in the amplifier yet:
   least_room_v 0.057 / 0.059 / 0.057 / 0.051 V. Open: the ib port sits at 0.79-1.08 V, above the 0.85 V
   input window of doc/conventions.md (the bias output keeps 0.13 V of room at ss_cold).
 
+- **Load-diode units 0.16-0.21 V in triode at the high-current end at every corner** (blk_v2i): one fixed
+  cascode bias cannot serve the 7.6:1 current span (0.35-2.65 Iref). Fix: a cascode-bias diode per side
+  (1/0.7, shorter than the unit's L = 3 so that its Vsg falls more at ff_hot) carrying half that side's
+  current plus a 0.04 Iref floor; units 20/3, cascodes 40/0.5. Tried: cross-coupled bias as in gmtx
+  (each copy's cascode drains into the other side's pc, high when that side is nearly off: triode at
+  ff_hot); 80/1 cascodes (more room, but x reached only 2.298 at +/-0.45 V at ss_hot and settle_down
+  1.997 us). Now least_room_v 0.061 / 0.059 / 0.068 / 0.054 V (blk_v2i, four corners).
+- **The block bench read the sum against 5.18 uA**: `let iref = 5e-6` shadowed the node iref, so the
+  Iref read from it was the bench source plus 1.8 V over 10 MOhm, not what the cell receives (review R16).
+  Fix: x and sum_err against the cell's own ib current through a 0 V ammeter (Vib): sum_err 0.068 Iref at
+  tt, 0.117 at ff_hot (blk_v2i), the figures of v2i_sum.
+
 ## gmtx
 - **IB 14% high** (blk_gmtx, tt) in the folded form: IB = 6 Iref - 4 Iref multiplies each copy error
   by three. Fix: no fold; each drain loaded by a cascoded pfet diode and copied 1:1, IB set by counts.
@@ -51,6 +73,16 @@ The next converter (cells/next/v2i.spice, attempt (a), not in the amplifier yet:
   4/0.5 units; the gmtx's own bandwidth is above 100 MHz at every corner.
 - Open: IB 11% high at ff_hot (short pfet units with unequal Vsd); 2/gm is a third of R_S + 2/gm, so the
   x = 0 gain moves with temperature (R_equiv 36.6 kOhm at tt, 43.7 at ss_hot).
+
+- **Load cascodes 0.26 V in triode at ff_hot** (xmlca1, blk_gmtx): the 4/0.5 units' Vsg there (0.36 V,
+  threshold 0.13 V) exceeds their Vdsat by 0.13 V only, and no fixed cascode bias covers a side's 1.74:1
+  span (an ideal bias swept: 0.04 V at best). Fix: 4/1.5 units, 80/1 cascodes and a cascode-bias diode per
+  side carrying Ia/2 (built as 2 Iref less a unit copy of the other side's diode, which leaves no
+  zero-current state). The IB copy error went with it (ib_over_iref 2.23 -> 2.01 at ff_hot; func at
+  ff_hot -0.84 -> -0.17 dB). Tried: 40/4 nfet tail units for an exact IB (1.995 at tt) moved func at tt
+  by -0.09 dB (the gain at x = 0 rests on the 5/2 tails' present IB): kept 5/2. Now least_room_v 0.076 /
+  0.070 / 0.074 / 0.071 V (blk_gmtx, four corners); its diode-node pole 46-61 MHz costs the amplifier
+  2-4 % of bandwidth (ac).
 
 ## polysyn
 - **Copies 2% low at tt**: copy drains at 0.30 V against the diode's 0.59 V; the nfet_01v8_lvt output
@@ -106,6 +138,21 @@ ss_hot with it, 2.02 us with the next converter as well):
   x^2 gain of 0.87-0.94 (lower when hot) and a +0.002 x^4 term: equal drains for the floating loop devices
   would need a cascode gate near 1.5-1.6 V at ss_hot, which does not fit at 1.62 V. Open: a loop of lower
   overdrive, or a drain level that follows the gate.
+
+- **Loop f3 at 20-42 degrees** (blk_polysyn_pm, four corners): XMT (120/1, weak inversion) carried all of
+  B + Ib, gm 290-710 uS; above the compensation zero the loop gain was gm x (ML3's share) x 13 kOhm,
+  about 5, and the crossing fell at 8-22 MHz among the follower's and p's poles. Fix: plain copies at p
+  (2 Iref from ib units, ixn from ixn units) leave XMT (now 20/1) about 0.5 Iref + Y: gm 57-127 uS, f3's
+  crossing at 1.2-3.5 MHz. Then both loops crossed near 1-1.5 MHz and pulled on each other (f 31.8, f3
+  39.8 degrees at ff_hot, x = +2.6): the pole of vs (the Iref/2 follower driving 38 Y-unit gates, about
+  1.6 MHz). Fix: the follower 5.2/3 on four ib units (pole near 5 MHz). Now pm_f_least 57.2 / 62.3 / 57.1
+  / 51.1 and pm_f3_least 60.4 / 70.6 / 60.4 / 51.7 degrees (tt / ss_cold / ss_hot / ff_hot). Cost: err_d1
+  0.0266 / 0.0404 Iref at ss_cold / ss_hot against 0.0235 / 0.0393 (v3 no longer falls with x, which
+  held err_d1 down: putting the fall back with fewer ixn sinks or a larger f3 follower held err_d1 but
+  took settle_down to 2.04-2.06 us at ss_hot). Tried and dropped: a feed-forward capacitor across each
+  follower (f3 27 degrees at ss_cold); the f3 zero resistor 1/120 (25 degrees); smaller capacitors
+  (settle 1.975 us but 36-42 degrees at ff_hot); loop f's capacitor tripled (70-120 degrees, settle_down
+  2.154 us).
 
 ### The next polysyn (cells/next/polysyn.spice; not in the amplifier)
 - **Input cascodes out of room at the hot corners** (-0.032 / -0.046 V): one fixed gate cannot serve
