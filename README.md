@@ -27,13 +27,14 @@ Gain G(x) = 2 R_L k/(R_S + 2/gm) with k = Iexp/Iref = sqrt(n1 n2/(d1 d2)).
 ## Status: the whole circuit at four corners with its drawn core; the law still open
 
 Every block is transistor level (cells/, one hand-written SPICE subcircuit a block; cells/rampex.spice is
-the top, wiring only). The four-loop exponential core is drawn (layout/expcore.py, klayout.db), signed
-off for DRC, LVS and extraction in signoff/expcore.toml, and every row of signoff/rampex.toml simulates
+the top, wiring only). The four-loop exponential core is drawn (layout/expcore.py, klayout.db; each loop's units
+common-centroid in two-row bands with dummies, inside guard rings), signed off for DRC, LVS and
+extraction in signoff/expcore.toml, and every row of signoff/rampex.toml simulates
 it as extracted; its block benches that read inside it run on its schematic (signoff/blocks.toml), whose
 wire loads are the drawn wiring's. Every internal feedback loop of the core, the polysyn and the gain cell
 has its phase margin printed by double injection (benches/loopgain.py, rows in signoff/blocks.toml and
-signoff/rampex.toml). The gain law misses its 0.7 dB
-row at every corner: three recorded attempts (doc/failures.md) brought it to 1.01 / 1.29 / 1.47 / 2.60 dB
+signoff/rampex.toml), each 49 degrees or more at every corner. The gain law misses its 0.7 dB row at
+every corner: three recorded attempts (doc/failures.md) brought it to 1.01 / 1.29 / 1.47 / 2.60 dB
 at tt / ss_cold / ss_hot / ff_hot with a square-root-domain core and a squaring gain cell (cells/next/),
 which are not in the amplifier yet. doc/law-budget.md splits the present law by block.
 
