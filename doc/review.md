@@ -36,5 +36,5 @@ project with the named cells of cells/next/ in place (doc/failures.md, "The law:
 | R20 | the step bench's final gain is its own record's end | benches/step.sp takes the final gains from operating points at x = +1.15 and -1.15: settle_down 1.94 us at ss_hot (step bench) | answered |
 | R21 | gain at x = 0 moves with supply | func at tt, vdd 1.62 / 1.8 / 1.98 V: -0.37 / -0.06 / +0.22 dB; blk_expcore at tt, the same supplies: Iexp at x = 0 0.984 / 1.019 / 1.052 Iref (0.58 dB); blk_gmtx r_equiv_kohm 36.8 / 36.6 / 36.4; blk_gaincell k at x = 0 1.132 / 1.133 / 1.134 | traced to the core; not reduced (listed: gain_vs_supply) |
 | R22 | cascodes without room | every block bench of the amplifier prints the least Vds - Vdsat of every MOS and its device: bias, v2i and gmtx now 0.054 V or more at every corner (per-side cascode biases that follow their current, weak-inversion cascodes; blk_bias, blk_v2i, blk_gmtx); polysyn -0.032 / -0.046 V at ss_hot / ff_hot, the four-loop core -0.08 to -0.18 V at x = +2; the next polysyn 0.056 V or more at every corner | partly met (listed: room_every_device) |
-| R23 | mismatch: squarer and gain | benches/lawmm.sp: the law at x = -2, 0, +2 over 30 samples at tt (row law_mismatch, listed); squarer_match out of reach with this squarer (three attempts, doc/failures.md); the gain at x = 0 under mismatch split by block (gainsplit bench, 30 samples at tt, core extracted; doc/mismatch-split.md): sigma 1.05 dB with mismatch everywhere (gain_sigma, stretch 0.3 dB), expcore alone 0.89 dB (82 % of the variance), v2i 0.32, gmtx 0.21, polysyn 0.14, bias 0.08, gain cell 0.04 dB | split measured; law_mismatch and gain_sigma open (listed) |
+| R23 | mismatch: squarer and gain | benches/lawmm.sp: the law at x = -2, 0, +2 over 30 samples at tt (row law_mismatch, listed); squarer_match out of reach with this squarer (three attempts, doc/failures.md); the gain at x = 0 under mismatch split by block (gainsplit bench, 30 samples at tt, core extracted; doc/mismatch-split.md): sigma 0.80 dB with mismatch everywhere (gain_sigma, stretch 0.3 dB), expcore alone 0.83 dB (85 % of the variance), v2i 0.24, gmtx 0.20, polysyn 0.13, bias 0.08, gain cell 0.04 dB | split measured; law_mismatch and gain_sigma open (listed) |
 | R24 | make table stops at the first missed row | `make table` runs the eight benches side by side in one signoff sim, prints the whole table, fails only when a bench cannot run | answered |
