@@ -6,7 +6,7 @@ BLOCKS := blk_bias blk_v2i blk_polysyn blk_polysyn_pm blk_gmtx blk_gaincell blk_
 # the core's block benches read inside the drawn cell: they run on its schematic (signoff/blocks.toml)
 CORE_BLOCKS := blk_expcore blk_expcore_loops blk_expcore_pm
 
-.PHONY: test pytest signoff table blocks corner crossings layout layout-png budget mismatch-split clean
+.PHONY: test pytest signoff table blocks corner crossings layout layout-png budget mismatch-split clean model-records
 empty :=
 space := $(empty) $(empty)
 
@@ -75,3 +75,11 @@ crossings:
 
 clean:
 	rm -rf build .pytest_cache
+
+# outside CI: the model's records (fine control sweep at -40, 27 and 105 C, the time-gain ramp) and the
+# model bench at the four sign-off corners (the transistors' law beside the model's), tabulated into
+# doc/model-records.md with its plots
+model-records: layout
+	signoff sim records/model.toml model_records --corner tt_cold,tt,tt_hot -j 3 --out build/model_records; \
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/model_corners; \
+	$(PYTHON) records/model_table.py build/model_records build/model_corners doc/model-records.md doc

@@ -132,11 +132,11 @@ def table(work, name, columns):
 
 
 def converter(work):
-    """The v2i deck: vd, the delivered ixp and ixn, the Iref the bias cell receives, the polysyn's
-    input voltages and the supply."""
+    """The v2i deck: vd, the delivered ixp and ixn, the Iref the bias cell receives and its iref port
+    voltage, the polysyn's input voltages and the supply."""
     ngspice(work, deck(work, "v2i", "benches/model/v2i.sp"), ["v2i.txt"])
-    vd, (_, ixp, ixn, iin, _, vlp, vln, vsup) = table(work, "v2i.txt", 8)
-    return vd, ixp, ixn, float(np.mean(iin)), vlp, vln, float(np.mean(vsup))
+    vd, (_, ixp, ixn, iin, _, vlp, vln, vsup, vir) = table(work, "v2i.txt", 9)
+    return vd, ixp, ixn, float(np.mean(iin)), float(np.mean(vir)), vlp, vln, float(np.mean(vsup))
 
 
 def synthesiser(work, ixp, ixn, iu, vlp, vln, vsup):
@@ -200,6 +200,7 @@ def fit(d):
     p["e_core"] = modelfit.fit_core(xb, cin, k)
     p["g0"], p["e_gain"] = modelfit.fit_gain(d["ie"] / iu, d["g"])
     p["fp"], p["vocm"], p["vicm"] = d["fp"], d["vocm"], d["vicm"]
+    p["iref0"], p["viref"] = d["iu"], d["viref"]
     res = {
         "x": np.max(np.abs(modelfit.converter_x(d["vd"], *(p[n] for n in modelfit.CONVERTER)) - xv)),
         "polys": max(np.max(np.abs(modelfit.polys_at(xb, p)[q] - b[q])) for q in POLYS),
@@ -248,7 +249,7 @@ def main():
     with open(os.path.join(work, ".spiceinit"), "w") as f:
         f.write(SPICEINIT)
     d = {}
-    d["vd"], d["ixp"], d["ixn"], d["iu"], vlp, vln, vsup = converter(work)
+    d["vd"], d["ixp"], d["ixn"], d["iu"], d["viref"], vlp, vln, vsup = converter(work)
     (d["pxa"], d["pna"], a, d["pxb"], d["pnb"], b, vin) = synthesiser(work, d["ixp"], d["ixn"], d["iu"],
                                                                    vlp, vln, vsup)
     cin, d["iexp"], vie = core(work, b, vin, vsup)

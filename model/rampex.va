@@ -10,13 +10,16 @@
 //   G      = g0 k exp(e_gain(u)),  u = ln k
 //   vo     : one pole, vo + ddt(vo)/(2 pi fp) = G V(vinp, vinn)
 //   voutp, voutn = vocm +/- vo/2
-// The inputs draw no current (MOS gates in the transistor circuit); the gain was fitted with them at vicm.
+//   iref   : takes I = iref0 V(iref)/viref, the bias cell's input at the Iref it received in the fit
+// The ports are the IP's (cells/rampex.spice). The inputs draw no current (MOS gates in the transistor
+// circuit); the gain was fitted with them at vicm, and it does not follow Iref in the model (the
+// circuit's gain is a ratio of Iref copies).
 `include "constants.vams"
 `include "disciplines.vams"
 
-module rampex_model(vinp, vinn, vctlp, vctln, voutp, voutn, vdd, vss);
-    inout vinp, vinn, vctlp, vctln, voutp, voutn, vdd, vss;
-    electrical vinp, vinn, vctlp, vctln, voutp, voutn, vdd, vss;
+module rampex_model(vinp, vinn, vctlp, vctln, voutp, voutn, iref, vdd, vss);
+    inout vinp, vinn, vctlp, vctln, voutp, voutn, iref, vdd, vss;
+    electrical vinp, vinn, vctlp, vctln, voutp, voutn, iref, vdd, vss;
     electrical vo;                                   // the signal pole
 
     // converter (v2i): x against the control voltage
@@ -49,6 +52,8 @@ module rampex_model(vinp, vinn, vctlp, vctln, voutp, voutn, vdd, vss);
     parameter real fp = 10e6 from (0:inf);           // the signal pole (Hz)
     parameter real vocm = 0.9;                       // output common mode (V)
     parameter real vicm = 0.9;                       // input common mode of the fit (V)
+    parameter real iref0 = 5e-6 from (0:inf);        // the Iref the bias cell received in the fit (A)
+    parameter real viref = 1.1 from (0:inf);         // its iref port voltage at iref0 (V)
 
     analog function real p5;                         // c0 + c1 x + ... + c5 x^5
         input x, c0, c1, c2, c3, c4, c5;
@@ -78,5 +83,6 @@ module rampex_model(vinp, vinn, vctlp, vctln, voutp, voutn, vdd, vss);
         I(vo) <+ ddt(V(vo))/(2*`M_PI*fp);
         V(voutp, vss) <+ vocm + V(vo)/2;
         V(voutn, vss) <+ vocm - V(vo)/2;
+        I(iref, vss) <+ iref0*V(iref, vss)/viref;
     end
 endmodule

@@ -115,7 +115,8 @@ def fit_gain(k, g, deg=DEG_GAIN):
 
 def ideal():
     """The ideal law's parameters (the Verilog-A defaults, g0 = -1)."""
-    p = dict(vos=0.0, vfs=0.153, cv1=0.0, cv2=0.0, xsat=2.6, g0=-1.0, fp=10e6, vocm=0.9, vicm=0.9)
+    p = dict(vos=0.0, vfs=0.153, cv1=0.0, cv2=0.0, xsat=2.6, g0=-1.0, fp=10e6, vocm=0.9, vicm=0.9,
+             iref0=5e-6, viref=1.1)
     for q in POLYS:
         p["s_" + q] = np.zeros(DEG_POLY + 1)
         p["c_" + q] = np.zeros(DEG_POLY + 1)
@@ -151,7 +152,7 @@ def flat(p):
             out += [("%s%s_%d" % (pre, q, j), c) for j, c in enumerate(p[pre + q])]
     out += [("e_core_%d" % j, c) for j, c in enumerate(p["e_core"])]
     out += [("e_gain_%d" % j, c) for j, c in enumerate(p["e_gain"]) if j > 0]
-    out += [(n, p[n]) for n in ("g0", "fp", "vocm", "vicm")]
+    out += [(n, p[n]) for n in ("g0", "fp", "vocm", "vicm", "iref0", "viref")]
     return [(n, float(v)) for n, v in out]
 
 

@@ -1,14 +1,19 @@
 RAMPEX model deck: the Verilog-A model's gain law, for benches/model.py
 * The law bench's sweep and two-copy gain with model/rampex.va (compiled by OpenVAF) in place of the
 * transistors: control 0.9 V +/- vd/2 through 10 kOhm each side, inputs 0.9 V +/- 5 mV through 500 Ohm
-* (copy B the opposite input), outputs loaded by 0.5 pF each; the gain is the difference of the two
-* copies' differential outputs over 20 mV. The model card holds the corner's fitted parameters.
+* (copy B the opposite input), outputs loaded by 0.5 pF each, Iref 5 uA with 10 MOhm into each copy;
+* the gain is the difference of the two copies' differential outputs over 20 mV. The model card holds the
+* corner's fitted parameters.
 * Writes mlaw.txt: vd and the gain.
 .control
 pre_osdi @OSDI@
 .endc
 @MODEL@
 Vdd vdd 0 {vdd}
+Iref vdd irefm 5u
+Rref vdd irefm 10meg
+Irefb vdd irefmb 5u
+Rrefb vdd irefmb 10meg
 Vcm cm 0 0.9
 Vd vd 0 dc 0
 Ep sp cm vd 0 0.5
@@ -25,8 +30,8 @@ Eipb sipb cmi vs 0 -0.5
 Einb sinb cmi vs 0 0.5
 Ripb sipb vinpb 500
 Rinb sinb vinnb 500
-Nm vinp vinn vctlp vctln voutp voutn vdd 0 rampexm
-Nmb vinpb vinnb vctlp vctln voutpb voutnb vdd 0 rampexm
+Nm vinp vinn vctlp vctln voutp voutn irefm vdd 0 rampexm
+Nmb vinpb vinnb vctlp vctln voutpb voutnb irefmb vdd 0 rampexm
 Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 Clpb voutpb 0 0.5p

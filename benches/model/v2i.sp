@@ -4,7 +4,8 @@ RAMPEX model fit deck: the converter (v2i), for benches/model.py
 * ixn through 0 V ammeters into a polysyn, their next stage (its outputs into stand-in input diodes,
 * nfet_01v8_lvt 8/2, as the replica path of the top-level benches). Writes v2i.txt: vd, the currents
 * delivered into the polysyn, the Iref the bias cell receives, the v2i's ib, the polysyn's input voltages
-* (the model deck polysyn's sources take their 10 MOhm's current from these) and the supply.
+* (the model deck polysyn's sources take their 10 MOhm's current from these), the supply and the bias
+* cell's iref port voltage.
 Vdd vdd 0 {vdd}
 Iref vdd iref 5u
 Rref vdd iref 10meg
@@ -41,6 +42,7 @@ let ibv = abs(i(Vmib))
 let vlp = v(lp)
 let vln = v(ln)
 let vsup = v(vdd)
-wrdata v2i.txt vdv ixp ixn iin ibv vlp vln vsup
+let vir = v(iref)
+wrdata v2i.txt vdv ixp ixn iin ibv vlp vln vsup vir
 .endc
 .end

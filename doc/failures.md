@@ -470,3 +470,14 @@ copies' room (-0.08 to -0.15 V at x = +2), and the polysyn's input cascodes out 
 crossings (-0.042 V at ff_hot_low_vdd, -0.032 V at ss_rc_low), each listed in signoff/pending. The
 crossings' v2i sum figures are not quoted: the bench of the converter as built reads its sum against
 the wrong Iref (review R16; fixed in benches/next/v2i.sp).
+
+## The model and its bench
+- **Each bench source trimmed by a second run** (the first model bench, tt): every fit deck ran twice so
+  that the bench sources, each with 10 MOhm in parallel, delivered their targets; the bench took 9 min
+  at tt. Fix: each source is set from the node voltage that the same block showed as the load of the
+  preceding deck (the v2i deck reads the polysyn's inputs, the polysyn deck the core's, the core deck the
+  gain cell's), and the delivered currents are checked within 0.2 % (one run a deck).
+- **The 10 MOhm's current taken the wrong way** (model bench, tt): the first form of that setting added
+  (vdd - v)/10 MOhm to each source, but a resistor in parallel with a current source from the supply
+  adds its current to the node; copy B's ixp was delivered 18 % high and the bench stopped on its own
+  delivery check. Fix: the source is set lower by that current; delivered within the check since.
