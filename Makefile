@@ -6,7 +6,7 @@ BLOCKS := blk_bias blk_v2i blk_polysyn blk_polysyn_pm blk_gmtx blk_gaincell blk_
 # the core's block benches read inside the drawn cell: they run on its schematic (signoff/blocks.toml)
 CORE_BLOCKS := blk_expcore blk_expcore_loops blk_expcore_pm
 
-.PHONY: test pytest signoff table blocks corner crossings layout layout-png budget mismatch-split clean
+.PHONY: test pytest signoff table blocks corner crossings layout layout-png budget mismatch-split port-note clean
 empty :=
 space := $(empty) $(empty)
 
@@ -72,6 +72,17 @@ crossings:
 	signoff sim signoff/blocks.toml blk_expcore --corner tt,ss_cold,ss_hot,ff_hot --out build/std_blocks_core; \
 	signoff sim records/crossings.toml $(BLOCKS) --corner $(CROSSINGS) --out build/crossings; \
 	$(PYTHON) records/crossings_table.py build/std_blocks,build/std_blocks_core build/crossings doc/crossings.md
+
+# outside CI: the port note's runs (records/portnote.toml, schematic), one bench at one corner at a time,
+# each in its own folder, tabulated into doc/port-note-figures.md: the device and stack decks and the gain
+# cell's block bench at the four corners, the core's block bench at the two 1.62 V corners
+PN_CORNERS := tt ss_cold ss_hot ff_hot
+port-note:
+	@for b in pn_vgs pn_sqlaw pn_stack blk_gaincell; do for c in $(PN_CORNERS); do \
+	  signoff sim records/portnote.toml $$b --corner $$c --out build/portnote/$$b.$$c || exit 1; done; done
+	@for c in ss_cold ss_hot; do \
+	  signoff sim records/portnote.toml blk_expcore --corner $$c --out build/portnote/blk_expcore.$$c || exit 1; done
+	$(PYTHON) records/portnote_table.py build/portnote doc/port-note-figures.md
 
 clean:
 	rm -rf build .pytest_cache
