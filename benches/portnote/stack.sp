@@ -8,8 +8,8 @@ pn_stack: the loop's stack at the corner's supply: rail, loop device and the roo
 *   drives (as A1, B1, BW, BX);
 * - a floating loop unit on r (the shared nodes sit near the rail) with its gate on that diode, its drain
 *   held at the level of a pfet diode at I (as C1, C2, CW and A_X into their pfet diodes);
-* - the cascoded pfet unit of the core's copies (16/4 under 16/1, expcore_pc) as a diode at I, with
-*   its cascode bias XPCP 2/4 at Iref/4: its Vsg and the two devices' Vdsat at I;
+* - the pfet unit of the core's copies (16/4) and its cascode (16/1, expcore_pc), each a plain diode at I:
+*   the unit's Vsg and each device's Vdsat at I, whatever bias the cascode gate gets;
 * - the same two loop devices in nfet_01v8 of the same size.
 * A cascoded pfet copy into the diode needs vdd - V(diode) >= Vdsat(unit) + Vdsat(cascode) + 2 x 50 mV;
 * the floating device needs V(pfet diode) - V(r) >= its Vdsat + 50 mV (doc/conventions.md).
@@ -29,12 +29,11 @@ Iy vdd y dc 1.25u
 XMRF y vref r 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMR r y 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Irest vdd r dc 24u
-* pfet unit at I, as a cascoded diode, and the cascode bias
-XPCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Ivcp vcp 0 dc 1.25u
-XPRm pm0 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPRc pg vcp pm0 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* the pfet unit and its cascode at I, each a diode
+XPRm pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Ileg pg 0 dc 8.4u
+XPRc pgc pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Ilegc pgc 0 dc 8.4u
 * loop devices: grounded diodes fed I, floating devices with their drains at the pfet diode's level
 Ia vdd ga dc 8.4u
 XA ga ga r 0 sky130_fd_pr__nfet_01v8_lvt w=2.9 l=19 ad=0.841 as=0.841 pd=6.38 ps=6.38
@@ -75,6 +74,7 @@ while $n < 27
 * the rail carries 11.54 Iref (x = +2) whatever I is; the four loop devices carry about 4 I of it
   let irest = 57.7e-6 - 4*ii
   alter Ileg dc = $&ii
+  alter Ilegc dc = $&ii
   alter Ia dc = $&ii
   alter Ias dc = $&ii
   alter Irest dc = $&irest
