@@ -123,8 +123,8 @@ recorded attempts, doc/law-budget.md each block's share of the law.
 
 - While designing: one bench at one corner, `signoff sim signoff/rampex.toml law --corner ss_cold`; every
   block bench at a corner, `make blocks CORNER=ff_hot`; the layout, `make layout` (and `make layout-png`);
-  outside CI, `make budget` (doc/law-budget.md), `make crossings` (doc/crossings.md) and
-  `make mismatch-split` (doc/mismatch-split.md); after `make test`, `python3 records/results_table.py`
+  outside CI, `make budget` (doc/law-budget.md), `make crossings` (doc/crossings.md),
+  `make mismatch-split` (doc/mismatch-split.md) and `make port-note` (doc/port-note-figures.md); after `make test`, `python3 records/results_table.py`
   writes the results table above from that run.
 
 ## Layout of the repository
@@ -137,7 +137,9 @@ recorded attempts, doc/law-budget.md each block's share of the law.
   the drawn core's bench (core), the loop-gain driver (loopgain.py), their stimulus, harness, probed top
   and Python post steps; benches/blocks/: one block bench a cell and the loop-margin decks (*_pm.sp).
 - layout/expcore.py: the drawn core; records/: scripts and configurations of runs outside CI (the law
-  budget table, the layout picture, the crossings, the mismatch split, README's results table).
+  budget table, the layout picture, the crossings, the mismatch split, README's results table, the port
+  note's runs); benches/portnote/: the port note's device and stack decks.
+- doc/port-note.md: each change from the 3.3 V original, its reason and the run behind it.
 - rampex/: the numpy Pade reference (pade.py), the measurements (law, range, settling, wrong-way
   excursion, THD) and the law budget's split (budget.py).
 - signoff/: the configurations, the locked limits (equal copies) and the pending list.

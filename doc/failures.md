@@ -189,6 +189,10 @@ ss_hot with it, 2.02 us with the next converter as well):
   A down step in transient stalled the core in a wrong state in a private deck; the full-range step
   down (x +2.6 to -2.6) now settles to its operating point at x = -2.6 in 1.6 us at ss_cold
   (blk_expcore_tran, drawn core as extracted).
+- **The loop unit's W/L was set against ss_cold** (Vgs <= 1.06 V at the densest current), but ss_hot is
+  these loops' headroom corner: there the unit on the rail needs 1.136 V at 5.7 uA and 1.292 V at 8.4 uA,
+  and a loop stack leaves a cascoded pfet copy its two Vdsat plus 0.1 V only up to 2.85 uA a unit
+  (6.25 uA at ss_cold; pn_stack, records/portnote.toml, `make port-note`). Open (room_every_device).
 - **Loops poorly damped** (blk_expcore_loops, a 1% step of n2 or d1 at x = -2.6..+2.6, four corners):
   the current read in GM1's C device passes its new value by up to 48%, W's by up to 223%, the divider's
   output by up to 341% (x = -2.6, ss_cold) of the step. These figures carry the loops' subtracted inputs,
@@ -336,6 +340,9 @@ feedback with "4c - a - b" geometric means; the third replaced them.
   for 0.5 dB, which does not fit 1.62 V. Fix: a Gilbert current-gain cell in weak inversion (input
   diode banks on a common source node, an output pair with a 4 Iexp tail), linear in i and with no loop
   in the signal path; k within 1 dB of Iexp/Iref at every corner (blk_gaincell, 0.64-0.92 dB).
+  As the cell stands now (blk_gaincell, records/portnote.toml, four corners): k at x = 0 is 1.128-1.134
+  Iexp/Iref (a gain offset the law row removes), and k's shape against x = 0 is +0.56 to +0.78 dB at
+  x = -2, -0.52 to -1.01 dB at x = +2 (k_err_db, which carries the offset, 1.57-1.85 dB).
 - **Second operating point at ff_hot, x = +2** (second cut: loops ran away, outputs at 1.94 V):
   removed with the loops.
 - **Dead operating point at ss_cold** (second cut): the ib diode cascoded from a bias derived from ib.
@@ -406,6 +413,13 @@ feedback with "4c - a - b" geometric means; the third replaced them.
   singular matrix at DC. Fix: the orphan capacitors removed; an operating point of the whole circuit
   with its replica now takes about 5 s. A check of every cell for nets with one connection found no
   other.
+
+- **The port note's stack deck first took the copy's Vdsat from a cascoded pfet diode on the core's own
+  cascode bias**: at ff_hot that diode cannot carry 8.4 uA (its node fell to -20 V, and the rail with it).
+  Fix: the pfet unit's and cascode's Vdsat each from a plain diode at the leg current
+  (benches/portnote/stack.sp). On the way, two ngspice traps: each `op` makes a new plot, so a loop
+  counter made with `let` is lost (keep loop state in `set` variables); and `set t = 2u5` is read as a
+  number (2e-6): name tags with a letter first.
 
 ## The law: recorded attempts
 The law row (law.pade_err_db <= 0.7 dB) and the range row (law.range_db >= 30 dB), schematic, law bench
