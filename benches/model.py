@@ -16,7 +16,7 @@ squares, rampex/modelfit.py):
   x(vd)   = xsat tanh(w/xsat),  w = (vd - vos)/vfs (1 + cv1 (vd - vos) + cv2 (vd - vos)^2)
   n1..d2  = Pade polynomial + the synthesiser's error (copy A) + the converter's error (B - A),
             each a polynomial in x of degree 5
-  Iexp    = Iref sqrt(n1 n2/(d1 d2)) exp(ec(x)),  ec a polynomial in x of degree 6
+  Iexp    = Iref sqrt(n1 n2/(d1 d2)) exp(ec(x)),  ec a polynomial in x of degree 8
   G       = g0 (Iexp/Iref) exp(eg(u)),  u = ln(Iexp/Iref),  eg a polynomial in u of degree 3 without constant
   f_p     = the gain's -3 dB frequency at x = 0
 model/rampex.va is compiled by OpenVAF, its law deck run over the law bench's control voltages, the
@@ -256,6 +256,7 @@ def main():
     d["ie"], d["g"], d["fp"], d["vocm"], d["vicm"] = signal(work, d["iexp"], vie, vsup)
     for q in POLYS:
         d["a_" + q], d["b_" + q], d["c_" + q] = a[q], b[q], cin[q]
+    np.savez(os.path.join(work, "fitdata.npz"), **d)
     p = fit(d)
     vdm, gm, vdt, xt, gt = law_pair(work, p)
     agree = modelfit.agree_db(vdt, xt, gt, vdm, gm, X_AGREE)

@@ -45,7 +45,7 @@ module rampex_model(vinp, vinn, vctlp, vctln, voutp, voutn, iref, vdd, vss);
     // converter error of d2: sum of c_d2_j x^j
     parameter real c_d2_0 = 0.0; parameter real c_d2_1 = 0.0; parameter real c_d2_2 = 0.0; parameter real c_d2_3 = 0.0; parameter real c_d2_4 = 0.0; parameter real c_d2_5 = 0.0;
     // core error: sum of e_core_j x^j
-    parameter real e_core_0 = 0.0; parameter real e_core_1 = 0.0; parameter real e_core_2 = 0.0; parameter real e_core_3 = 0.0; parameter real e_core_4 = 0.0; parameter real e_core_5 = 0.0; parameter real e_core_6 = 0.0;
+    parameter real e_core_0 = 0.0; parameter real e_core_1 = 0.0; parameter real e_core_2 = 0.0; parameter real e_core_3 = 0.0; parameter real e_core_4 = 0.0; parameter real e_core_5 = 0.0; parameter real e_core_6 = 0.0; parameter real e_core_7 = 0.0; parameter real e_core_8 = 0.0;
     // gain cell (with gmtx) error: sum of e_gain_j u^j, u = ln(Iexp/Iref)
     parameter real e_gain_1 = 0.0; parameter real e_gain_2 = 0.0; parameter real e_gain_3 = 0.0;
     parameter real g0 = -1.0;                        // gain at Iexp = Iref (V/V; the amplifier inverts)
@@ -76,7 +76,8 @@ module rampex_model(vinp, vinn, vctlp, vctln, voutp, voutn, iref, vdd, vss);
         d2 = 1 - x/3 + p5(x, s_d2_0, s_d2_1, s_d2_2, s_d2_3, s_d2_4, s_d2_5)
              + p5(x, c_d2_0, c_d2_1, c_d2_2, c_d2_3, c_d2_4, c_d2_5);
         k = sqrt(max(n1*n2, 1e-12)/max(d1*d2, 1e-12))
-            * exp(p5(x, e_core_0, e_core_1, e_core_2, e_core_3, e_core_4, e_core_5) + e_core_6*pow(x, 6));
+            * exp(p5(x, e_core_0, e_core_1, e_core_2, e_core_3, e_core_4, e_core_5)
+                  + pow(x, 6)*(e_core_6 + x*(e_core_7 + x*e_core_8)));
         u = ln(k);
         g = g0*k*exp(u*(e_gain_1 + u*(e_gain_2 + u*e_gain_3)));
         I(vo) <+ V(vo) - g*V(vinp, vinn);

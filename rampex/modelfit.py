@@ -18,7 +18,7 @@ from rampex import pade
 POLYS = ("n1", "d1", "n2", "d2")
 PADE = {"n1": pade.n1, "d1": pade.d1, "n2": pade.n2, "d2": pade.d2}
 DEG_POLY = 5        # s_p and c_p, in x (the Verilog-A holds six coefficients each)
-DEG_CORE = 6        # e_core, in x (seven coefficients)
+DEG_CORE = 8        # e_core, in x (nine coefficients)
 DEG_GAIN = 3        # e_gain, in u (three coefficients, no constant)
 
 

@@ -107,8 +107,11 @@ def table(build):
                 if it.get("pending"):
                     st += ", pending"
                 typ, worst = figures(values, row)
+            net = NETLIST[config]
+            if row["figure"].startswith("model."):
+                net = "model (model/rampex.va, fitted at the corner) against the transistors (%s)" % net
             body.append("| %s | %s (%s) | %s | %s | %s | %s | %s |"
-                        % (config, name, limit(row), row["figure"], typ, worst, NETLIST[config], st))
+                        % (config, name, limit(row), row["figure"], typ, worst, net, st))
         for check in ("drc", "lvs", "pex", "faults"):
             for it in report["checks"].get(check, {}).get("items", []):
                 text = it["text"] if len(it["text"]) <= 160 else it["text"][:160] + " ..."

@@ -38,6 +38,15 @@ every corner: three recorded attempts (doc/failures.md) brought it to 1.01 / 1.2
 at tt / ss_cold / ss_hot / ff_hot with a square-root-domain core and a squaring gain cell (cells/next/),
 which are not in the amplifier yet. doc/law-budget.md splits the present law by block.
 
+A Verilog-A model (model/rampex.va, compiled by OpenVAF) carries the Pade law with each block's fitted
+error and the output pole; the model bench fits it at each corner from block decks and holds its law
+against the transistors' (row model, model.agree_db). The **model** row is the only figure in the table
+below that comes from the model (the model against the transistors); every other figure is of the
+transistors. The model's records (a fine control sweep over temperature, a time-gain ramp) are in
+doc/model-records.md. For a user: **doc/datasheet.md** (pins, conditions, the electrical table from the
+CI run, curves, noise estimate, how to instantiate the IP and its model) and **doc/port-note.md** (each
+change from the 3.3 V original, with its reason and the run behind it).
+
 Figures of the whole sign-off, written into the table below by records/results_table.py from the run it
 names (`make test`, as CI runs it; tt, ss_cold, ss_hot, ff_hot of the limits files; mismatch samples at tt).
 The netlist column says what was simulated: in signoff/rampex.toml the exponential core as drawn and
@@ -106,8 +115,8 @@ recorded attempts, doc/law-budget.md each block's share of the law.
   benches at the corners of signoff/rampex.limits.toml and signoff/expcore.limits.toml, checks the drawn
   core (DRC, LVS, extraction) and holds each figure to the specification. Its last line is the verdict:
   only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means every failure is on the pending list).
-- ngspice 45, Magic, netgen, KLayout with its Python module ($PYTHON_EXE) and the sky130A kit under
-  PDK_ROOT; Python 3 with numpy, scipy, matplotlib and pytest.
+- ngspice 45, OpenVAF (the Verilog-A model), Magic, netgen, KLayout with its Python module ($PYTHON_EXE)
+  and the sky130A kit under PDK_ROOT; Python 3 with numpy, scipy, matplotlib and pytest.
 
 ## Commands
 
@@ -124,8 +133,10 @@ recorded attempts, doc/law-budget.md each block's share of the law.
 - While designing: one bench at one corner, `signoff sim signoff/rampex.toml law --corner ss_cold`; every
   block bench at a corner, `make blocks CORNER=ff_hot`; the layout, `make layout` (and `make layout-png`);
   outside CI, `make budget` (doc/law-budget.md), `make crossings` (doc/crossings.md),
-  `make mismatch-split` (doc/mismatch-split.md) and `make port-note` (doc/port-note-figures.md); after `make test`, `python3 records/results_table.py`
-  writes the results table above from that run.
+  `make mismatch-split` (doc/mismatch-split.md), `make port-note` (doc/port-note-figures.md),
+  `make model-records` (doc/model-records.md) and `make datasheet-plots` (the datasheet's curves); after
+  `make test`, `python3 records/results_table.py` writes the results table above from that run and
+  `python3 records/datasheet_table.py` the datasheet's electrical table.
 
 ## Layout of the repository
 
@@ -139,8 +150,12 @@ recorded attempts, doc/law-budget.md each block's share of the law.
 - layout/expcore.py: the drawn core; records/: scripts and configurations of runs outside CI (the law
   budget table, the layout picture, the crossings, the mismatch split, README's results table, the port
   note's runs); benches/portnote/: the port note's device and stack decks.
-- doc/port-note.md: each change from the 3.3 V original, its reason and the run behind it.
+- model/rampex.va: the Verilog-A model; benches/model.py and benches/model/: the model bench (block
+  decks, fit in rampex/modelfit.py, OpenVAF, the model's law against the transistors'); records/model.toml
+  and records/model_records.py: the model's records.
+- doc/datasheet.md: the datasheet; doc/port-note.md: each change from the 3.3 V original, its reason and
+  the run behind it; doc/model-records.md: the model's records.
 - rampex/: the numpy Pade reference (pade.py), the measurements (law, range, settling, wrong-way
-  excursion, THD) and the law budget's split (budget.py).
+  excursion, THD), the law budget's split (budget.py) and the model's fit (modelfit.py).
 - signoff/: the configurations, the locked limits (equal copies) and the pending list.
 - tests/: pytest of the reference and the measurements; tests/faults/: the planted faults' patches.
