@@ -5,7 +5,8 @@ Run by signoff at each corner (SIGNOFF_HEADER: models, corner, temperature, {vdd
 cells as signed off, the core as extracted; SIGNOFF_DIR: the run folder). The blocks are simulated one
 at a time, each fed with what its preceding block delivered and loaded by its next stage
 (benches/model/*.sp):
-  v2i      the law bench's control sweep -> ixp, ixn (and the Iref the bias cell receives, the unit)
+  v2i      the law bench's control sweep -> ixp, ixn (and the Iref the bias cell receives, the unit);
+           the decks below take every second point of it (STRIDE)
   polysyn  copy A with ixp + ixn = 3 Iref exactly, copy B with the converter's own currents -> n1..d2
   core     the synthesiser's outputs (copy B) -> Iexp
   gain     gmtx + gain cell with those Iexp -> the gain, its pole, the output common mode
@@ -45,7 +46,8 @@ set numdgt=10
 set ngbehavior=hsa
 """
 POLYS = modelfit.POLYS
-IX0 = 30            # the control sweep's point vd = 0 (-0.45 V + 30 x 15 mV)
+STRIDE = 2          # the polysyn, core and gain decks take every STRIDE-th point of the converter's sweep
+IX0 = 30 // STRIDE  # their point vd = 0 (the converter's sweep: -0.45 V + 30 x 15 mV)
 DELIVER_TOL = 2e-3  # a bench source's delivered current against its target, relative
 # largest residual of each fit for the fit to stand: x (units of x), polys (Iref), core and gain (neper)
 FIT_TOL = {"x": 0.03, "polys": 0.01, "core": 0.01, "gain": 0.01}
@@ -244,20 +246,28 @@ def law_pair(work, p):
     return vdm, gm, vdt, xt, gt
 
 
-def main():
-    work = os.environ["SIGNOFF_DIR"]
+def blocks(work):
+    """The four block decks in a row, each fed with what the one before delivered: the converter over
+    the whole sweep, the others at every STRIDE-th point of it. Returns their data (also written to
+    fitdata.npz in the run folder)."""
     with open(os.path.join(work, ".spiceinit"), "w") as f:
         f.write(SPICEINIT)
     d = {}
     d["vd"], d["ixp"], d["ixn"], d["iu"], d["viref"], vlp, vln, vsup = converter(work)
-    (d["pxa"], d["pna"], a, d["pxb"], d["pnb"], b, vin) = synthesiser(work, d["ixp"], d["ixn"], d["iu"],
-                                                                   vlp, vln, vsup)
+    k = slice(None, None, STRIDE)
+    (d["pxa"], d["pna"], a, d["pxb"], d["pnb"], b, vin) = synthesiser(work, d["ixp"][k], d["ixn"][k], d["iu"],
+                                                                   vlp[k], vln[k], vsup)
     cin, d["iexp"], vie = core(work, b, vin, vsup)
     d["ie"], d["g"], d["fp"], d["vocm"], d["vicm"] = signal(work, d["iexp"], vie, vsup)
     for q in POLYS:
         d["a_" + q], d["b_" + q], d["c_" + q] = a[q], b[q], cin[q]
     np.savez(os.path.join(work, "fitdata.npz"), **d)
-    p = fit(d)
+    return d
+
+
+def main():
+    work = os.environ["SIGNOFF_DIR"]
+    p = fit(blocks(work))
     vdm, gm, vdt, xt, gt = law_pair(work, p)
     agree = modelfit.agree_db(vdt, xt, gt, vdm, gm, X_AGREE)
     xm = modelfit.converter_x(vdm, *(p[n] for n in modelfit.CONVERTER))

@@ -6,8 +6,9 @@ signoff sim folders: the core's block bench runs from signoff/blocks.toml).
 Reads the `name = number` lines of each run.log under two signoff sim output folders and tabulates the
 figures below for each block. Fails when a run or a figure is missing."""
 import os
-import re
 import sys
+
+from doctext import figures
 
 STD = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CROSS = ["ss_cold_typ_rc", "ff_hot_low_vdd", "ss_rc_low", "ff_rc_high"]
@@ -28,18 +29,6 @@ FIGURES = [
     ("blk_gaincell", "vcm_xp2", "output common mode at x = +2, V (row cm_match: 0.6-1.2 V)"),
     ("blk_gaincell", "bw_x0_mhz", "gain cell's bandwidth at x = 0, MHz"),
 ]
-
-
-def figures(path):
-    out = {}
-    for line in open(path, errors="replace"):
-        m = re.match(r"\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if m:
-            try:
-                out[m.group(1)] = float(m.group(2))
-            except ValueError:
-                pass
-    return out
 
 
 def main():

@@ -27,18 +27,6 @@ V_SWEEP = 0.5       # over +/- this control voltage (V); the fit's decks reach +
 F_TONE = 1e6
 
 
-def fitted(work):
-    d = {}
-    d["vd"], d["ixp"], d["ixn"], d["iu"], d["viref"], vlp, vln, vsup = mb.converter(work)
-    (d["pxa"], d["pna"], a, d["pxb"], d["pnb"], b, vin) = mb.synthesiser(work, d["ixp"], d["ixn"], d["iu"],
-                                                                      vlp, vln, vsup)
-    cin, d["iexp"], vie = mb.core(work, b, vin, vsup)
-    d["ie"], d["g"], d["fp"], d["vocm"], d["vicm"] = mb.signal(work, d["iexp"], vie, vsup)
-    for q in mb.POLYS:
-        d["a_" + q], d["b_" + q], d["c_" + q] = a[q], b[q], cin[q]
-    return mb.fit(d)
-
-
 def vd_at(x, p):
     """The control voltage of the fitted converter at x (bisection on the monotonic x(vd))."""
     lo, hi = -2.0, 2.0
@@ -118,9 +106,7 @@ def ramp(work, p, osdi):
 
 def main():
     work = os.environ["SIGNOFF_DIR"]
-    with open(os.path.join(work, ".spiceinit"), "w") as f:
-        f.write(mb.SPICEINIT)
-    p = fitted(work)
+    p = mb.fit(mb.blocks(work))
     osdi = mb.compile_model(work)
     with open(os.path.join(work, "model_params.txt"), "w") as f:
         f.write("* RAMPEX model card at this corner, written by records/model_records.py\n")

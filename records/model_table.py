@@ -39,6 +39,17 @@ def need(figs, name, where):
     return figs[name]
 
 
+def finish(fig, ax, xlabel, ylabel, title, path, fontsize=8, ncol=1):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=fontsize, ncol=ncol)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
 def main():
     rec, cor, out_md, png = sys.argv[1:5]
     rows, sweeps, envs = [], {}, {}
@@ -94,41 +105,24 @@ def main():
     fig, ax = plt.subplots(figsize=(5, 3.5))
     for temp, (vd, gdb) in sweeps.items():
         ax.plot(vd, gdb, label="%d C" % temp)
-    ax.set_xlabel("control vd (V)")
-    ax.set_ylabel("gain (dB)")
-    ax.set_title("model fine sweep, tt 1.8 V (records/model.toml)", fontsize=9)
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(png, "model_sweep.png"), dpi=80)
-    plt.close(fig)
+    finish(fig, ax, "control vd (V)", "gain (dB)", "model fine sweep, tt 1.8 V (records/model.toml)",
+           os.path.join(png, "model_sweep.png"))
 
     fig, ax = plt.subplots(figsize=(5, 3.5))
     for temp, e in envs.items():
         ax.plot(e[:, 0], e[:, 2] - e[:, 4], label="%d C: envelope - g0 Pade" % temp)
     e = envs[27]
     ax.plot(e[:, 0], e[:, 2] - e[:, 3], "k--", label="27 C: envelope - g0 e^x")
-    ax.set_xlabel("time (us); x from -2 at 5 us to +2 at 105 us")
-    ax.set_ylabel("dB")
-    ax.set_title("model time-gain ramp, 1 MHz tone (records/model.toml)", fontsize=9)
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(os.path.join(png, "model_ramp.png"), dpi=80)
-    plt.close(fig)
+    finish(fig, ax, "time (us); x from -2 at 5 us to +2 at 105 us", "dB",
+           "model time-gain ramp, 1 MHz tone (records/model.toml)", os.path.join(png, "model_ramp.png"),
+           fontsize=7)
 
     fig, ax = plt.subplots(figsize=(5, 3.5))
     for corner, (vdt, xt, gt, vdm, gm) in laws.items():
         line, = ax.plot(vdt, gt, label="%s transistors" % corner)
         ax.plot(vdm, gm, "--", color=line.get_color(), label="%s model" % corner)
-    ax.set_xlabel("control vd (V)")
-    ax.set_ylabel("gain (dB)")
-    ax.set_title("law: transistors (core extracted) and model, model bench", fontsize=9)
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=6, ncol=2)
-    fig.tight_layout()
-    fig.savefig(os.path.join(png, "model_vs_transistors.png"), dpi=80)
-    plt.close(fig)
+    finish(fig, ax, "control vd (V)", "gain (dB)", "law: transistors (core extracted) and model, model bench",
+           os.path.join(png, "model_vs_transistors.png"), fontsize=6, ncol=2)
     return 0
 
 
