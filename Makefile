@@ -17,10 +17,23 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The three configurations run side by side on the machine's cores: the whole circuit on SIDE_CORES fewer,
+# the drawn core and then the core's block benches on the rest; each run's log is printed whole, and the
+# target fails when any of them does.
+CORES := $(shell nproc)
+SIDE_CORES := 2
 signoff: layout
-	signoff run $(CONFIG)
-	signoff run signoff/expcore.toml
-	signoff run signoff/blocks.toml
+	@mkdir -p build
+	@rm -f build/side.rc build/expcore.signoff.log build/blocks.signoff.log
+	@( signoff run signoff/expcore.toml -j $(SIDE_CORES) > build/expcore.signoff.log 2>&1 && \
+	   signoff run signoff/blocks.toml -j $(SIDE_CORES) > build/blocks.signoff.log 2>&1; \
+	   echo $$? > build/side.rc ) & \
+	signoff run $(CONFIG) -j $$(( $(CORES) > $(SIDE_CORES) + 1 ? $(CORES) - $(SIDE_CORES) : 1 )); main=$$?; \
+	wait; \
+	echo; echo "== signoff/expcore.toml"; cat build/expcore.signoff.log; \
+	echo; echo "== signoff/blocks.toml"; cat build/blocks.signoff.log 2>/dev/null || echo "(not run: signoff/expcore.toml failed)"; \
+	side=$$(cat build/side.rc 2>/dev/null || echo 1); \
+	test "$$main" -eq 0 && test "$$side" -eq 0
 
 # the main job: every top-level bench at the typical corner, side by side in one signoff sim (it runs
 # the benches in parallel), then the whole table of figures and rows. A missed row is printed, not an

@@ -495,3 +495,14 @@ the wrong Iref (review R16; fixed in benches/next/v2i.sp).
   (vdd - v)/10 MOhm to each source, but a resistor in parallel with a current source from the supply
   adds its current to the node; copy B's ixp was delivered 18 % high and the bench stopped on its own
   delivery check. Fix: the source is set lower by that current; delivered within the check since.
+- **The core's error term too stiff at ss_hot** (model bench, ss_hot): a polynomial of degree 6 in x left
+  the core's fit 0.0114 neper (0.10 dB) off its data at its worst point, past the bench's own bound of
+  0.01, and the bench stopped. Fix: degree 8 (e_core_0..8 in model/rampex.va); the
+  core fit is then 0.0009-0.0046 neper off at the four corners and agree_db 0.034-0.056 dB (model bench,
+  four corners, core extracted).
+- **The model bench at ss_cold took 20 min** (four corners side by side, 8 cores shared with other runs):
+  the fit decks 5 min, the transistors' law deck 17 min; every .dc point of these decks ends in gmin
+  stepping under the kit's HSPICE-compatible reading (set ngbehavior=hsa; a five-point private copy of the law
+  deck without it took one gmin stepping in all, and no .option tried, itl2, gmin, abstol, reltol, vntol,
+  rshunt or noopiter, removed it). The fit decks take every second point of the converter's sweep since
+  (STRIDE); the law deck keeps the law bench's 61 control voltages, as the model row asks.
