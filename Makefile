@@ -6,7 +6,7 @@ BLOCKS := blk_bias blk_v2i blk_polysyn blk_polysyn_pm blk_gmtx blk_gaincell blk_
 # the core's block benches read inside the drawn cell: they run on its schematic (signoff/blocks.toml)
 CORE_BLOCKS := blk_expcore blk_expcore_loops blk_expcore_pm
 
-.PHONY: test pytest signoff table blocks corner crossings layout layout-png budget mismatch-split clean
+.PHONY: test pytest signoff table blocks corner crossings layout layout-png budget mismatch-split datasheet-plots clean
 empty :=
 space := $(empty) $(empty)
 
@@ -72,6 +72,13 @@ crossings:
 	signoff sim signoff/blocks.toml blk_expcore --corner tt,ss_cold,ss_hot,ff_hot --out build/std_blocks_core; \
 	signoff sim records/crossings.toml $(BLOCKS) --corner $(CROSSINGS) --out build/crossings; \
 	$(PYTHON) records/crossings_table.py build/std_blocks,build/std_blocks_core build/crossings doc/crossings.md
+
+# outside CI: the datasheet's curves and noise estimate at the four corners (records/datasheet.toml, the
+# core as extracted), plotted into doc/ds_*.png and tabulated into doc/datasheet-curves.md; two runs at once
+DS_BENCHES := ds_law ds_ac ds_step ds_power ds_noise
+datasheet-plots: layout
+	signoff sim -j 2 records/datasheet.toml $(DS_BENCHES) --corner tt,ss_cold,ss_hot,ff_hot --out build/datasheet
+	$(PYTHON) records/datasheet_plots.py build/datasheet doc
 
 clean:
 	rm -rf build .pytest_cache
