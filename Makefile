@@ -17,9 +17,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The three configurations run side by side on the machine's cores: the whole circuit on SIDE_CORES fewer,
-# the drawn core and then the core's block benches on the rest; each run's log is printed whole, and the
-# target fails when any of them does.
+# The three configurations run side by side: the whole circuit on every core, and beside it the drawn core
+# and then the core's block benches on SIDE_CORES more (they end within its first minutes); each run's log
+# is printed whole, and the target fails when any of them does.
 CORES := $(shell nproc)
 SIDE_CORES := 2
 signoff: layout
@@ -28,7 +28,7 @@ signoff: layout
 	@( signoff run signoff/expcore.toml -j $(SIDE_CORES) > build/expcore.signoff.log 2>&1 && \
 	   signoff run signoff/blocks.toml -j $(SIDE_CORES) > build/blocks.signoff.log 2>&1; \
 	   echo $$? > build/side.rc ) & \
-	signoff run $(CONFIG) -j $$(( $(CORES) > $(SIDE_CORES) + 1 ? $(CORES) - $(SIDE_CORES) : 1 )); main=$$?; \
+	signoff run $(CONFIG) -j $(CORES); main=$$?; \
 	wait; \
 	echo; echo "== signoff/expcore.toml"; cat build/expcore.signoff.log; \
 	echo; echo "== signoff/blocks.toml"; cat build/blocks.signoff.log 2>/dev/null || echo "(not run: signoff/expcore.toml failed)"; \

@@ -21,7 +21,8 @@ squares, rampex/modelfit.py):
   G       = g0 (Iexp/Iref) exp(eg(u)),  u = ln(Iexp/Iref),  eg a polynomial in u of degree 3 without constant
   f_p     = the gain's -3 dB frequency at x = 0
 model/rampex.va is compiled by OpenVAF, its law deck run over the law bench's control voltages, the
-transistors' law deck (benches/law.sp) run at the same corner, and printed:
+transistors' law (the law bench's two amplifiers, benches/model/tlaw.sp, x from the converter deck) run
+at the same corner, and printed:
   agree_db      largest |model gain - transistor gain| (dB) where the transistors' x is within +/-2
   model_pade_err_db, tran_pade_err_db   each law against rampex/pade.py (gain at x = 0 removed)
   and every fitted parameter (model_<name> = value), also written to model_params.txt in the run folder.
@@ -231,9 +232,10 @@ def compile_model(work):
     return osdi
 
 
-def law_pair(work, p):
-    """The model's law (model deck law) and the transistors' (benches/law.sp) at the corner, over the
-    same control voltages. Returns vd, g of the model and vd, x, g of the transistors."""
+def law_pair(work, p, d):
+    """The model's law (model deck law) and the transistors' (model deck tlaw: the law bench's two
+    amplifiers) at the corner, over the law bench's control voltages; x of each control voltage from the
+    converter deck (d). Returns vd, g of the model and vd, x, g of the transistors."""
     osdi = compile_model(work)
     with open(os.path.join(work, "model_params.txt"), "w") as f:
         f.write("* RAMPEX model card at this corner, written by benches/model.py (fitted from its block decks)\n")
@@ -241,9 +243,11 @@ def law_pair(work, p):
     ngspice(work, deck(work, "mlaw", "benches/model/law.sp", {"OSDI": osdi, "MODEL": modelfit.card(p)},
                        cells=False), ["mlaw.txt"])
     vdm, (gm,) = table(work, "mlaw.txt", 1)
-    ngspice(work, deck(work, "tlaw", "benches/law.sp", title="transistor law (benches/law.sp)"), ["law.txt"])
-    vdt, (xt, gt) = table(work, "law.txt", 2)
-    return vdm, gm, vdt, xt, gt
+    ngspice(work, deck(work, "tlaw", "benches/model/tlaw.sp"), ["tlaw.txt"])
+    vdt, (gt,) = table(work, "tlaw.txt", 1)
+    if len(vdt) != len(d["vd"]) or np.max(np.abs(vdt - d["vd"])) > 1e-9:
+        raise BenchError("the transistors' law and the converter deck differ in their control voltages")
+    return vdm, gm, vdt, (d["ixp"] - d["ixn"]) / d["iu"], gt
 
 
 def blocks(work):
@@ -267,8 +271,9 @@ def blocks(work):
 
 def main():
     work = os.environ["SIGNOFF_DIR"]
-    p = fit(blocks(work))
-    vdm, gm, vdt, xt, gt = law_pair(work, p)
+    d = blocks(work)
+    p = fit(d)
+    vdm, gm, vdt, xt, gt = law_pair(work, p, d)
     agree = modelfit.agree_db(vdt, xt, gt, vdm, gm, X_AGREE)
     xm = modelfit.converter_x(vdm, *(p[n] for n in modelfit.CONVERTER))
     print("agree_db = %.4f" % agree)

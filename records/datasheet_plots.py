@@ -8,7 +8,6 @@ the tables that the deck wrote with wrdata (law.txt, ds_ac_*.txt, step.txt, ds_p
 ds_noise_*.txt). Fails when a run, a table or a figure is missing or unreadable, or when a noise run did
 not show the load resistors' noise (rl_noise_present)."""
 import os
-import re
 import subprocess
 import sys
 import time
@@ -22,6 +21,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.getcwd())
 from rampex import pade  # noqa: E402
+import doctext  # noqa: E402
 from rampex.measure import MeasureError, read_table, relative_gain_db  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -30,7 +30,6 @@ TAGS = [("xm2", "x = -2", "tab:blue"), ("x0", "x = 0", "k"), ("xp2", "x = +2", "
 NETLIST = "core extracted, others schematic"
 X_POWER = 2.3          # the power curve over |x| <= 2.3
 SIZE, DPI = (5, 3.5), 80
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def fail(msg):
@@ -52,13 +51,7 @@ def figures(base, bench, corner):
         path = os.path.join(d, log)
         if log == "post.log" and not os.path.exists(path):
             continue
-        for line in open(path, errors="replace"):
-            m = FIGURE.match(line)
-            if m:
-                try:
-                    out[m.group(1)] = float(m.group(2))
-                except ValueError:
-                    pass
+        out.update(doctext.figures(path))
     return out
 
 

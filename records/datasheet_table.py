@@ -1,7 +1,7 @@
 """Writes the electrical table of doc/datasheet.md from a whole sign-off run (make test, as CI runs it).
 
-Reads each figure below from the run's logs, build/signoff/rampex/spec/BENCH/CORNER/run.log (a deck) or
-command.log (a command bench), as the `name = number` lines that the bench prints, at the four corners
+Reads each figure below from the run's logs, build/signoff/rampex/spec/BENCH/CORNER/run.log (a deck),
+post.log (its post step) or command.log (a command bench), as the `name = number` lines that the bench prints, at the four corners
 of the limits file, and the gain sigma from build/signoff/rampex/spec/values.csv. Replaces the text
 between the lines BEGIN and END of doc/datasheet.md, and the list between PBEGIN and PEND with every
 entry of signoff/pending (or prints both with --print). Fails when a run, a
@@ -12,9 +12,9 @@ Generated text: do not edit it in doc/datasheet.md by hand.
 """
 import csv
 import os
-import statistics
 import subprocess
 import sys
+import tomllib
 
 import doctext
 
@@ -27,9 +27,9 @@ TRAN = "transistors (core extracted, others schematic)"
 # (parameter, bench, figure, unit, scale, netlist, note)
 ROWS = [
     ("Gain at x = 0 (1 MHz)", "func", "gain0_db", "dB", 1, TRAN, "row function: +/-0.5 dB tt, +/-1 dB corners"),
-    ("Gain at x = -2 (DC of the ac bench)", "ac", "gain_xm2_db", "dB", 1, TRAN, "ideal: -16.5 dB (Pade), -17.4 dB (e^x), relative to x = 0"),
-    ("Gain at x = 0 (DC of the ac bench)", "ac", "gain_x0_db", "dB", 1, TRAN, ""),
-    ("Gain at x = +2 (DC of the ac bench)", "ac", "gain_xp2_db", "dB", 1, TRAN, "ideal: +16.5 dB (Pade), +17.4 dB (e^x), relative to x = 0"),
+    ("Gain at x = -2, 100 kHz", "ac", "gain_xm2_db", "dB", 1, TRAN, "ideal: -16.5 dB (Pade), -17.4 dB (e^x), relative to x = 0"),
+    ("Gain at x = 0, 100 kHz", "ac", "gain_x0_db", "dB", 1, TRAN, ""),
+    ("Gain at x = +2, 100 kHz", "ac", "gain_xp2_db", "dB", 1, TRAN, "ideal: +16.5 dB (Pade), +17.4 dB (e^x), relative to x = 0"),
     ("Law error against the Pade law, abs(x) <= 2", "law", "pade_err_db", "dB", 1, TRAN, "row law: <= 0.7 dB (missed, pending)"),
     ("Range within 1.5 dB of e^x", "law", "range_db", "dB", 1, TRAN, "row range: >= 30 dB (missed, pending)"),
     ("Control voltage at x = +2 (vctlp - vctln)", "law", "vd_xp2", "V", 1, TRAN, "read on the replica"),
@@ -37,12 +37,12 @@ ROWS = [
     ("-3 dB bandwidth at x = 0", "ac", "bw_x0_mhz", "MHz", 1, TRAN, "row: >= 8 MHz"),
     ("-3 dB bandwidth at x = +2", "ac", "bw_xp2_mhz", "MHz", 1, TRAN, "row: >= 8 MHz"),
     ("Peaking", "ac", "peak_db", "dB", 1, TRAN, "row stability: <= 1 dB"),
-    ("THD, 200 mVpp out, 1 MHz, x = 0", "thd", "thd_db", "dB", 1, TRAN, "row: <= -40 dB, typical corner only"),
+    ("THD, 200 mVpp out, 1 MHz, x = 0", "thd", "thd_db", "dB", 1, TRAN, "row: <= -40 dB, at tt"),
     ("20 dB control step up, to 0.5 dB", "step", "settle_up_us", "us", 1, TRAN, "row: <= 2 us"),
     ("20 dB control step down, to 0.5 dB", "step", "settle_down_us", "us", 1, TRAN, "row: <= 2 us"),
     ("Wrong-way excursion after the step up", "step", "wrongway_up_db", "dB", 1, TRAN, "pending: wrong_way_step"),
     ("Wrong-way excursion after the step down", "step", "wrongway_down_db", "dB", 1, TRAN, "pending: wrong_way_step"),
-    ("Supply power at x = +2", "power", "supply_mw", "mW", 1, TRAN, "row: <= 1.5 mW"),
+    ("Supply power at x = +2", "power", "supply_mw", "mW", 1, TRAN, "row: <= 1.5 mW, at tt; every corner: ds_power in doc/datasheet-curves.md"),
     ("Supply current at x = +2", "power", "supply_ua", "uA", 1, TRAN, ""),
     ("Start-up, 1 us supply ramp", "startup", "time_us", "us", 1, TRAN, "row: <= 20 us"),
     ("Model against transistors, abs(x) <= 2", "model", "agree_db", "dB", 1, "model and transistors", "row model: <= 0.3 dB"),
@@ -57,15 +57,17 @@ def figures(path):
 
 
 def value(spec, bench, corner, name):
+    """A figure as the bench printed it: from its deck's log, its post step's or its command's."""
     base = os.path.join(spec, bench, corner)
-    for log in ("run.log", "command.log"):
-        path = os.path.join(base, log)
-        if os.path.exists(path):
-            figs = figures(path)
-            if name not in figs:
-                raise SystemExit("datasheet_table: %s prints no %s" % (path, name))
+    logs = [os.path.join(base, log) for log in ("run.log", "post.log", "command.log")
+            if os.path.exists(os.path.join(base, log))]
+    if not logs:
+        raise SystemExit("datasheet_table: no run of %s at %s in %s" % (bench, corner, spec))
+    for path in logs:
+        figs = figures(path)
+        if name in figs:
             return figs[name]
-    raise SystemExit("datasheet_table: no run of %s at %s in %s" % (bench, corner, spec))
+    raise SystemExit("datasheet_table: %s prints no %s" % (", ".join(logs), name))
 
 
 def fmt(v):
@@ -81,27 +83,32 @@ def table(build):
         raise SystemExit("datasheet_table: %s is not in a git checkout: the run's commit is unknown" % build)
     lines += ["Run: `make test` in a checkout of commit %s (signoff/rampex.toml, the four corners of the "
               "limits file: tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 105 C; ff_hot 1.98 V 105 C). "
-              "Least and greatest are over the corners where the bench runs." % git.stdout.strip(), "",
+              "Least and greatest are over the corners where the bench runs (thd and power: tt alone, as the rows "
+              "ask)." % git.stdout.strip(), "",
               "| parameter | least | typical (tt) | greatest | unit | bench.figure | from | note |",
               "|---|---|---|---|---|---|---|---|"]
     for label, bench, name, unit, scale, net, note in ROWS:
-        corners = ["tt"] if bench == "thd" else CORNERS
+        corners = [c for c in CORNERS if os.path.isdir(os.path.join(spec, bench, c))]
+        if "tt" not in corners:
+            raise SystemExit("datasheet_table: no run of %s at tt in %s" % (bench, spec))
         vals = {c: scale * value(spec, bench, c, name) for c in corners}
         lo, hi = min(vals.values()), max(vals.values())
         where = lambda v: [c for c in corners if vals[c] == v][0]  # noqa: E731
         lines.append("| %s | %s (%s) | %s | %s (%s) | %s | %s.%s | %s | %s |"
                      % (label, fmt(lo), where(lo), fmt(vals["tt"]), fmt(hi), where(hi), unit, bench, name,
                         net, note))
-    samples = []
+    with open("signoff/rampex.limits.toml", "rb") as f:
+        row = [r for r in tomllib.load(f).get("spec", []) if r["name"] == "gain_sigma"]
+    sigma = []
     with open(os.path.join(spec, "values.csv")) as f:
         for rec in csv.DictReader(f):
             if rec["row"] == "gain_sigma" and rec["value"] != "":
-                samples.append(float(rec["value"]))
-    if not samples:
-        raise SystemExit("datasheet_table: no gain_sigma values in %s" % spec)
+                sigma.append(float(rec["value"]))
+    if len(row) != 1 or row[0].get("statistic") != "sigma" or len(sigma) != 1:
+        raise SystemExit("datasheet_table: no single sigma of the row gain_sigma in %s" % spec)
     lines.append("| Gain sigma at x = 0, mismatch | - | %s | - | dB | gain0.gain_db | %s | "
-                 "%d fixed-seed samples at tt as printed by the sign-off (stretch row: <= 0.3 dB) |"
-                 % (fmt(samples[0] if len(samples) == 1 else statistics.pstdev(samples)), TRAN, len(samples)))
+                 "sigma over %d fixed-seed samples at tt, as the sign-off printed it (stretch row: <= 0.3 dB) |"
+                 % (fmt(sigma[0]), TRAN, row[0]["samples"]))
     lines += ["", END]
     return "\n".join(lines)
 

@@ -4,7 +4,7 @@
 Usage: model_table.py RECORDS_DIR CORNERS_DIR OUT_MD PNG_DIR
 
 Reads the `name = number` lines of each run's command.log, the sweep (msweep.txt), the ramp's envelope
-(envelope.txt) and, at the four sign-off corners, the transistors' law (law.txt) beside the model's
+(envelope.txt) and, at the four sign-off corners, the transistors' law (tlaw.txt) beside the model's
 (mlaw.txt). Writes the table, doc/model_sweep.png, doc/model_ramp.png and doc/model_vs_transistors.png.
 Fails when a run, a file or a figure is missing."""
 import os
@@ -68,9 +68,9 @@ def main():
         f = figures(os.path.join(run, "command.log"))
         crow.append((corner, need(f, "agree_db", run), need(f, "model_pade_err_db", run),
                      need(f, "tran_pade_err_db", run)))
-        vdt, (xt, gt) = measure.read_table(os.path.join(run, "law.txt"), 2)
+        vdt, (gt,) = measure.read_table(os.path.join(run, "tlaw.txt"), 1)
         vdm, (gm,) = measure.read_table(os.path.join(run, "mlaw.txt"), 1)
-        laws[corner] = (vdt, xt, 20 * np.log10(np.abs(gt)), vdm, 20 * np.log10(np.abs(gm)))
+        laws[corner] = (vdt, 20 * np.log10(np.abs(gt)), vdm, 20 * np.log10(np.abs(gm)))
     slopes = [r[2] for r in rows]
     rev = subprocess.run(["git", "log", "-1", "--format=%h"], capture_output=True, text=True).stdout.strip()
 
@@ -118,7 +118,7 @@ def main():
            fontsize=7)
 
     fig, ax = plt.subplots(figsize=(5, 3.5))
-    for corner, (vdt, xt, gt, vdm, gm) in laws.items():
+    for corner, (vdt, gt, vdm, gm) in laws.items():
         line, = ax.plot(vdt, gt, label="%s transistors" % corner)
         ax.plot(vdm, gm, "--", color=line.get_color(), label="%s model" % corner)
     finish(fig, ax, "control vd (V)", "gain (dB)", "law: transistors (core extracted) and model, model bench",

@@ -51,9 +51,20 @@ The table is generated from the whole sign-off run named in its first line (reco
 (not generated yet)
 <!-- end of electrical -->
 
-Output noise: an estimate from .noise (ngspice has no periodic noise analysis, and its devices make no
-noise in transient), input-referred by the gain, with the res_high_po loads' noise checked present in the
-analysis; figures and their run in doc/datasheet-curves.md.
+Output noise, an estimate from .noise (ngspice has no periodic noise analysis, and its devices make no
+noise in transient), referred to the input by the gain from the source through its 500 Ohm a side
+(ds_noise, records/datasheet.toml, `make datasheet-plots`; core extracted, others schematic; the run and
+every corner in doc/datasheet-curves.md):
+
+| x | input-referred at 1 MHz (nV/rtHz), tt | least-greatest over the corners | input-referred 10 kHz-10 MHz (uV rms), tt | output 10 kHz-10 MHz (uV rms), tt |
+|---|---|---|---|---|
+| -2 | 278 | 259-366 | 883 | 162 |
+| 0 | 117 | 116-147 | 376 | 341 |
+| +2 | 90.7 | 89.5-115 | 290 | 1330 |
+
+The res_high_po loads' noise is present in the analysis: one load piece's output noise against its
+sqrt(4kTR) is 0.97-1.02 over the corners (ds_noise.rl1_ratio_x0). The specification holds no noise row;
+these figures are an estimate for a user's budget, not a limit met.
 
 ## Curves
 
@@ -64,7 +75,7 @@ transistors, core extracted, others schematic), except where named.
 - Law error against x (gain less its value at x = 0, less the Pade law): ![law error](ds_law_error.png)
 - Frequency response at x = -2, 0, +2: ![frequency response](ds_freq.png)
 - The 20 dB control step: ![step](ds_step.png)
-- Supply power against x: ![power](ds_power.png)
+- Supply power against x (0.73-1.52 mW over abs(x) <= 2.3 and the corners; ds_power): ![power](ds_power.png)
 - Input-referred noise density: ![noise](ds_noise.png)
 - The model's fine sweep over temperature and the time-gain ramp (model, doc/model-records.md):
   ![model sweep](model_sweep.png) ![ramp](model_ramp.png); the transistors' law beside the model's:

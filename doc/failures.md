@@ -501,8 +501,12 @@ the wrong Iref (review R16; fixed in benches/next/v2i.sp).
   core fit is then 0.0009-0.0046 neper off at the four corners and agree_db 0.034-0.056 dB (model bench,
   four corners, core extracted).
 - **The model bench at ss_cold took 20 min** (four corners side by side, 8 cores shared with other runs):
-  the fit decks 5 min, the transistors' law deck 17 min; every .dc point of these decks ends in gmin
-  stepping under the kit's HSPICE-compatible reading (set ngbehavior=hsa; a five-point private copy of the law
-  deck without it took one gmin stepping in all, and no .option tried, itl2, gmin, abstol, reltol, vntol,
-  rshunt or noopiter, removed it). The fit decks take every second point of the converter's sweep since
-  (STRIDE); the law deck keeps the law bench's 61 control voltages, as the model row asks.
+  the fit decks 5 min, the transistors' law deck 17 min. Every .dc point of the decks that hold a polysyn
+  ends in gmin stepping under the kit's HSPICE-compatible reading (set ngbehavior=hsa, signoff's start-up
+  file): a private deck of bias, v2i and polysyn alone, 61 points at tt, took 61 gmin steppings and 28028
+  iterations with ngbehavior=hs, and one gmin stepping and 719 iterations without it (v2i and bias alone:
+  2 in hs mode); no .option tried (itl2, itl4, gmin, abstol, reltol, vntol, pivrel, pivtol, rshunt, klu,
+  noopiter) removed it, nor resistors in place of the polysyn's res_high_po, nor its pfet_01v8 as lvt
+  (iterations halved). Open: the cause inside the polysyn's loops under hs mode. The fit decks take every
+  second point of the converter's sweep since (STRIDE); the law deck keeps the law bench's 61 control
+  voltages, as the model row asks.
