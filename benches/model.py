@@ -40,15 +40,14 @@ sys.path.insert(0, os.getcwd())
 from rampex import measure, modelfit  # noqa: E402
 
 ROOT = os.getcwd()
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 POLYS = modelfit.POLYS
 STRIDE = 2          # the polysyn, core and gain decks take every STRIDE-th point of the converter's sweep
 IX0 = 30 // STRIDE  # their point vd = 0 (the converter's sweep: -0.45 V + 30 x 15 mV)
+# a line of an ngspice log that voids its run: an error, an aborted analysis, a failed convergence
+LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|source stepping failed|"
+                       r"no convergence|singular matrix|could not find a valid modelname", re.I)
+N_CONV = 61         # points of the converter's sweep and of both laws (-0.45 to 0.45 V in 15 mV)
+N_AC = 201          # points of the gain deck's .ac (10 kHz to 1 GHz, 40 a decade)
 DELIVER_TOL = 2e-3  # a bench source's delivered current against its target, relative
 # largest residual of each fit for the fit to stand: x (units of x), polys (Iref), core and gain (neper)
 FIT_TOL = {"x": 0.03, "polys": 0.01, "core": 0.01, "gain": 0.01}
@@ -88,6 +87,9 @@ def ngspice(work, path, outputs):
         f.write(r.stdout + r.stderr)
     if r.returncode != 0:
         raise BenchError("ngspice exit %d on %s (see %s)" % (r.returncode, path, log))
+    bad = [line for line in (r.stdout + r.stderr).splitlines() if LOG_ERROR.search(line)]
+    if bad:
+        raise BenchError("%s: %s (see %s)" % (path, bad[0].strip(), log))
     for o in outputs:
         if not os.path.exists(os.path.join(work, o)):
             raise BenchError("%s wrote no %s (see %s)" % (path, o, log))
@@ -130,15 +132,19 @@ def driven(work, name, src, targets, read, subs=None):
     return out, data
 
 
-def table(work, name, columns):
-    return measure.read_table(os.path.join(work, name), columns)
+def table(work, name, columns, rows):
+    """A wrdata file of the run folder, which must hold `rows` points (a .dc sweep cut short holds fewer)."""
+    scale, cols = measure.read_table(os.path.join(work, name), columns)
+    if len(scale) != rows:
+        raise BenchError("%s holds %d points, not %d" % (name, len(scale), rows))
+    return scale, cols
 
 
 def converter(work):
     """The v2i deck: vd, the delivered ixp and ixn, the Iref the bias cell receives and its iref port
     voltage, the polysyn's input voltages and the supply."""
     ngspice(work, deck(work, "v2i", "benches/model/v2i.sp"), ["v2i.txt"])
-    vd, (_, ixp, ixn, iin, _, vlp, vln, vsup, vir) = table(work, "v2i.txt", 9)
+    vd, (_, ixp, ixn, iin, _, vlp, vln, vsup, vir) = table(work, "v2i.txt", 9, N_CONV)
     return vd, ixp, ixn, float(np.mean(iin)), float(np.mean(vir)), vlp, vln, float(np.mean(vsup))
 
 
@@ -149,7 +155,7 @@ def synthesiser(work, ixp, ixn, iu, vlp, vln, vsup):
                "xpb": ("ixpb", ixp, vlp, vsup), "xnb": ("ixnb", ixn, vln, vsup)}
 
     def read():
-        _, c = table(work, "polysyn.txt", 17)
+        _, c = table(work, "polysyn.txt", 17, len(ixp))
         got = {"xpa": c[1], "xna": c[2], "xpb": c[7], "xnb": c[8]}
         return got, (c[1], c[2], dict(zip(POLYS, c[3:7])), c[7], c[8], dict(zip(POLYS, c[9:13])),
                      dict(zip(POLYS, c[13:17])))
@@ -161,7 +167,7 @@ def core(work, outs, vin, vsup):
     targets = {t: (t, outs[t], vin[t], vsup) for t in POLYS}
 
     def read():
-        _, c = table(work, "core.txt", 7)
+        _, c = table(work, "core.txt", 7, len(outs["n1"]))
         return dict(zip(POLYS, c[1:5])), (dict(zip(POLYS, c[1:5])), c[5], c[6])
     return driven(work, "core", "benches/model/core.sp", targets, read)[1]
 
@@ -171,10 +177,10 @@ def signal(work, iexp, vie, vsup):
     targets = {"ea": ("iexpa", iexp, vie, vsup), "eb": ("iexpb", iexp, vie, vsup)}
 
     def read():
-        _, c = table(work, "gain.txt", 4)
+        _, c = table(work, "gain.txt", 4, len(iexp))
         return {"ea": c[1], "eb": c[2]}, (c[1], c[3])
     out, (ie, g) = driven(work, "gain", "benches/model/gain.sp", targets, read, {"IX0": IX0})
-    f, (gac,) = table(work, "gainac.txt", 1)
+    f, (gac,) = table(work, "gainac.txt", 1, N_AC)
     lev = gac[0] / np.sqrt(2.0)
     below = np.nonzero(gac < lev)[0]
     if len(below) == 0 or below[0] == 0:
@@ -240,11 +246,12 @@ def law_pair(work, p, d):
     with open(os.path.join(work, "model_params.txt"), "w") as f:
         f.write("* RAMPEX model card at this corner, written by benches/model.py (fitted from its block decks)\n")
         f.write(modelfit.card(p))
-    ngspice(work, deck(work, "mlaw", "benches/model/law.sp", {"OSDI": osdi, "MODEL": modelfit.card(p)},
-                       cells=False), ["mlaw.txt"])
-    vdm, (gm,) = table(work, "mlaw.txt", 1)
+    ngspice(work, deck(work, "mlaw", "benches/model/law.sp",
+                       {"OSDI": osdi, "MODEL": modelfit.card(p), "VLO": -0.45, "VHI": 0.45, "STEP": 0.015,
+                        "OUT": "mlaw.txt"}, cells=False), ["mlaw.txt"])
+    vdm, (gm,) = table(work, "mlaw.txt", 1, N_CONV)
     ngspice(work, deck(work, "tlaw", "benches/model/tlaw.sp"), ["tlaw.txt"])
-    vdt, (gt,) = table(work, "tlaw.txt", 1)
+    vdt, (gt,) = table(work, "tlaw.txt", 1, N_CONV)
     if len(vdt) != len(d["vd"]) or np.max(np.abs(vdt - d["vd"])) > 1e-9:
         raise BenchError("the transistors' law and the converter deck differ in their control voltages")
     return vdm, gm, vdt, (d["ixp"] - d["ixn"]) / d["iu"], gt
@@ -254,8 +261,6 @@ def blocks(work):
     """The four block decks in a row, each fed with what the one before delivered: the converter over
     the whole sweep, the others at every STRIDE-th point of it. Returns their data (also written to
     fitdata.npz in the run folder)."""
-    with open(os.path.join(work, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT)
     d = {}
     d["vd"], d["ixp"], d["ixn"], d["iu"], d["viref"], vlp, vln, vsup = converter(work)
     k = slice(None, None, STRIDE)

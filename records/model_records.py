@@ -1,6 +1,6 @@
 """Command bench model_records of records/model.toml (outside CI): the Verilog-A model fitted at the
 corner from the block decks, as the model bench does (benches/model.py), then
-  sweep  the model's fine control sweep, N_SWEEP points over +/-V_SWEEP (benches/model/sweep.sp):
+  sweep  the model's fine control sweep, N_SWEEP points over +/-V_SWEEP (benches/model/law.sp):
          printed: the dB/V slope (a straight line through gain in dB against vd over |x| <= 2),
          the law error against rampex/pade.py and against e^x over |x| <= 2, the x reached;
   ramp   the time-gain ramp (benches/model/ramp.sp): x from -2 to +2 in 100 us with a 1 MHz tone;
@@ -41,12 +41,10 @@ def vd_at(x, p):
 
 def sweep(work, p, osdi):
     step = 2 * V_SWEEP / (N_SWEEP - 1)
-    mb.ngspice(work, mb.deck(work, "msweep", "benches/model/sweep.sp",
-                             {"OSDI": osdi, "MODEL": modelfit.card(p), "N": N_SWEEP, "VLO": -V_SWEEP,
-                              "VHI": V_SWEEP, "STEP": "%.6g" % step}, cells=False), ["msweep.txt"])
-    vd, (g,) = mb.table(work, "msweep.txt", 1)
-    if len(vd) != N_SWEEP:
-        raise mb.BenchError("the sweep gave %d points, not %d" % (len(vd), N_SWEEP))
+    mb.ngspice(work, mb.deck(work, "msweep", "benches/model/law.sp",
+                             {"OSDI": osdi, "MODEL": modelfit.card(p), "VLO": -V_SWEEP, "VHI": V_SWEEP,
+                              "STEP": "%.6g" % step, "OUT": "msweep.txt"}, cells=False), ["msweep.txt"])
+    vd, (g,) = mb.table(work, "msweep.txt", 1, N_SWEEP)
     x = modelfit.converter_x(vd, *(p[n] for n in modelfit.CONVERTER))
     gdb = 20 * np.log10(np.abs(g))
     inside = np.abs(x) <= 2.0
@@ -77,7 +75,7 @@ def ramp(work, p, osdi):
     mb.ngspice(work, mb.deck(work, "ramp", "benches/model/ramp.sp",
                              {"OSDI": osdi, "MODEL": modelfit.card(p), "VLO": "%.6f" % vlo,
                               "VHI": "%.6f" % vhi}, cells=False), ["ramp.txt"])
-    t, (vc, vo) = mb.table(work, "ramp.txt", 2)
+    t, (vc, vo) = measure.read_table(os.path.join(work, "ramp.txt"), 2)
     if t[-1] < 109e-6:
         raise mb.BenchError("the ramp's transient stopped at %.3g s" % t[-1])
     rows = []

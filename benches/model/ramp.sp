@@ -3,28 +3,17 @@ RAMPEX model deck: the time-gain ramp with the Verilog-A model, for records/mode
 * inverse at this corner; 5 us flat before and after), driven through 10 kOhm each side from 0.9 V
 * common mode; a 1 MHz tone of 20 mV amplitude differential into the inputs through 500 Ohm each side
 * at 0.9 V; outputs loaded by 0.5 pF each; Iref 5 uA with 10 MOhm. The model card holds the parameters
-* fitted at this corner.
+* fitted at this corner. Drive: benches/drive.spice.
 * Writes ramp.txt: time, the control voltage and the differential output.
 .control
 pre_osdi @OSDI@
 .endc
 @MODEL@
 Vdd vdd 0 {vdd}
-Iref vdd irefm 5u
-Rref vdd irefm 10meg
-Vcm cm 0 0.9
+.include $ROOT/benches/drive.spice
 Vd vd 0 pwl(0 @VLO@ 5u @VLO@ 105u @VHI@ 110u @VHI@)
-Ep sp cm vd 0 0.5
-En sn cm vd 0 -0.5
-Rcp sp vctlp 10k
-Rcn sn vctln 10k
 Vs vs 0 dc 0 sin(0 0.02 1meg)
-Vic cmi 0 0.9
-Eip sip cmi vs 0 0.5
-Ein sin cmi vs 0 -0.5
-Rip sip vinp 500
-Rin sin vinn 500
-Nm vinp vinn vctlp vctln voutp voutn irefm vdd 0 rampexm
+Nm vinp vinn vctlp vctln voutp voutn iref vdd 0 rampexm
 Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 .control

@@ -4,22 +4,12 @@ RAMPEX model bench deck: the transistors' gain law, for benches/model.py
 * replica's own circuit: a bias cell, the v2i and a polysyn into stand-in diodes, on its own Iref), so the
 * deck holds two polysyns, not three. Control 0.9 V +/- vd/2 through 10 kOhm each side, swept as the law
 * bench sweeps it; inputs 0.9 V +/- 5 mV through 500 Ohm (copy B the opposite input); outputs loaded by
-* 0.5 pF each; each copy's Iref 5 uA with 10 MOhm. Writes tlaw.txt: vd and the gain.
+* 0.5 pF each; each copy's Iref 5 uA with 10 MOhm (benches/drive.spice and benches/copyb.spice, as the
+* law bench). Writes tlaw.txt: vd and the gain.
 Vdd vdd 0 {vdd}
-Iref vdd iref 5u
-Rref vdd iref 10meg
-Vcm cm 0 0.9
+.include $ROOT/benches/drive.spice
 Vd vd 0 dc 0
-Ep sp cm vd 0 0.5
-En sn cm vd 0 -0.5
-Rcp sp vctlp 10k
-Rcn sn vctln 10k
 Vs vs 0 dc 0.01
-Vic cmi 0 0.9
-Eip sip cmi vs 0 0.5
-Ein sin cmi vs 0 -0.5
-Rip sip vinp 500
-Rin sin vinn 500
 Xdut vinp vinn vctlp vctln voutp voutn iref vdd 0 rampex
 Clp voutp 0 0.5p
 Cln voutn 0 0.5p

@@ -132,8 +132,18 @@ while $n < 27
   let nx = $n + 1
   set n = "$&nx"
 end
-* a bisection that never met the room ends at its low bracket, 0.5 uA
-echo "i_fit_lvt_ua = $fitl"
-echo "i_fit_std_ua = $fits"
+* a bisection that never met the room ends at its low bracket, 0.5 uA: no figure is printed then
+let fitlv = $fitl
+let fitsv = $fits
+if fitlv > 0.5
+  echo "i_fit_lvt_ua = $fitl"
+else
+  echo "pn_stack: the lvt stack leaves no room even at 0.5 uA"
+end
+if fitsv > 0.5
+  echo "i_fit_std_ua = $fits"
+else
+  echo "pn_stack: the standard-nfet stack leaves no room even at 0.5 uA"
+end
 .endc
 .end
