@@ -204,9 +204,11 @@ XD1 f1 gb1 s1 vss expcore_tl
 * FVF on s1: D1 follower, ls1 level shift, ms1 sink (W/L = 20: Vdsat about 0.1 V at 20 uA)
 XLS1 vdd f1 ms1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * feed-forward capacitor across the level shift (gate f1, channel on ms1; about 0.85 pF at
-* W*L = 100 um2): above the follower's own pole the sink's gate follows f1 through it, which
-* takes that pole out of the FVF loop: phase margin 19 -> 52 degrees at tt (blk_expcore_pm,
-* schematic with the drawn wiring); the same in each FVF below
+* W*L = 100 um2): above the follower's own pole the sink's gate follows f1 through it, a path
+* around the level shift's source pole. blk_expcore_pm opens this loop at the level shift's gate,
+* where the capacitor still closes it: its figure (19 -> 52 degrees at tt, schematic with the drawn
+* wiring) is the level shift's return ratio, not the FVF loop's phase margin, which is lower
+* (opened at the sink's gate it falls below 45 degrees at some corner); the same in each FVF below
 XCFFf1 ms1 f1 ms1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMS1 s1 ms1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * loop GM1: compensation of this FVF. f1 is its only high-impedance node (D's drain,
@@ -318,7 +320,9 @@ XCCgbx vss gbx vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=12.8 ad=5.8 as=5.8 pd=
 * four corners, schematic with the drawn wiring). The zero takes it out: pfet W/L = 1/1 gives 55.7 /
 * 57.8 / 59.6 / 56.4 degrees (ss_cold / tt / ss_hot / ff_hot, blk_expcore_pm, schematic with the drawn
 * wiring), the crossover up from 1.3 to 2.1-3.9 MHz; 1/2 gave 25 degrees at tt (zero too low), 1/0.5
-* 41 at ss_cold (too high), and an ideal 20-45 kOhm 51-76 degrees at tt (private copies). No DC current
+* 41 at ss_cold (too high), and an ideal 20-45 kOhm 51-76 degrees at tt (private copies). Each of these
+* figures opens the follower at XLSX's gate, where XCFFfx still closes it: they are the level shift's
+* return ratio, not the follower loop's phase margin, which is lower. No DC current
 * flows in it: the operating point is unchanged. Step bench, drawn core: settle_up / settle_down 1.59 /
 * 1.97 us at ss_hot (1.32 / 1.99 before), 1.38 / 1.62 us at tt.
 * Tried before it: a conductance on sx (8 loop units from vdd with their gates on a 5 pF node, their

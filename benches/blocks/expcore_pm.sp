@@ -1,4 +1,4 @@
-expcore loop margins: the phase margin of each feedback loop of the core, by double injection
+expcore loop figures: the loop gain of each feedback loop of the core, by double injection
 * Run: signoff sim signoff/blocks.toml blk_expcore_pm --corner tt (also ss_cold, ss_hot, ff_hot).
 * A command bench: python3 benches/loopgain.py benches/blocks/expcore_pm.sp, once a corner. For each
 * loop below it opens one pin in a bench copy of the cell (written from the cell's own netlist; no
@@ -11,7 +11,10 @@ expcore loop margins: the phase margin of each feedback loop of the core, by dou
 * output into the stand-in diode of the block bench.
 * Loops, each opened at the gate of the device that closes it:
 *   fvf1 fvf2 fvfw fvfx  each loop's flipped-voltage follower (D drain f -> level shift ls -> sink ms
-*                        -> shared source s -> D): opened at the level shift's gate
+*                        -> shared source s -> D): opened at the level shift's gate. The feed-forward
+*                        capacitor across the level shift (XCFF*, gate on f, channel on ms) joins the
+*                        same two nodes and stays closed, so the printed figure is the level shift's
+*                        return ratio, not the follower loop's phase margin
 *   tl1 tl2 tlw          each extract loop's current feedback (s -> C -> pfet copies -> B diode -> D's
 *                        gate): opened at D's gate
 *   tlx                  the divider (its two D units together)

@@ -31,9 +31,15 @@ the top, wiring only). The four-loop exponential core is drawn (layout/expcore.p
 common-centroid in two-row bands with dummies, inside guard rings), signed off for DRC, LVS and
 extraction in signoff/expcore.toml, and every row of signoff/rampex.toml simulates
 it as extracted; its block benches that read inside it run on its schematic (signoff/blocks.toml), whose
-wire loads are the drawn wiring's. Every internal feedback loop of the core, the polysyn and the gain cell
-has its phase margin printed by double injection (benches/loopgain.py, rows in signoff/blocks.toml and
-signoff/rampex.toml), each 49 degrees or more at every corner. The gain law misses its 0.7 dB row at
+wire loads are the drawn wiring's. Each internal feedback loop of the core, the polysyn and the gain cell
+has a loop figure printed by double injection (benches/loopgain.py, rows in signoff/blocks.toml and
+signoff/rampex.toml). The core's rail follower, the polysyn's loops f and f3 and the gain cell's
+common-mode loop keep 45 degrees of phase margin or more at every corner (the table below). The core's
+GM1, GM2, W and divider followers are opened at the level shift's gate, where the feed-forward capacitor
+across it still closes the loop, so their printed figures (fvf1_margin, fvf2_margin, fvfw_margin,
+divider_margin) are that device's return ratio, not the loops' phase margins. Opened at the sink's gate,
+each falls below 45 degrees at some corner on the drawn core; the project prints no figure for that, and
+every step, kick and start-up transient of the whole circuit still decays. The gain law misses its 0.7 dB row at
 every corner: three recorded attempts (doc/failures.md) brought it to 1.01 / 1.29 / 1.47 / 2.60 dB
 at tt / ss_cold / ss_hot / ff_hot with a square-root-domain core and a squaring gain cell (cells/next/),
 which are not in the amplifier yet. doc/law-budget.md splits the present law by block.

@@ -212,8 +212,12 @@ ss_hot with it, 2.02 us with the next converter as well):
   32-46 degrees with 2 fF estimates): the level shift's source ms (1/gm of a 1.25 uA follower against
   the sink's gate and 175 fF of wiring) is the FVF's second pole. Four times the level shift's current
   and width: 37-38 degrees; a feed-forward capacitor across the level shift (0.85 pF MOS, gate f, channel
-  on ms), which takes that pole out of the loop: 50-53 degrees for GM1, GM2 and W at the four corners,
-  and settle_down 1.99 us at ss_hot (drawn core). Open: the divider's follower (19-38 degrees) and its
+  on ms), a path around that pole: 50-53 degrees for GM1, GM2 and W at the four corners,
+  and settle_down 1.99 us at ss_hot (drawn core). Every figure of this note and the next opens the
+  follower at the level shift's gate, where the feed-forward capacitor still closes the loop: each is
+  the level shift's return ratio, not the follower loop's phase margin, which is lower (opened at the
+  sink's gate each follower falls below 45 degrees at some corner on the drawn core; no project bench
+  prints it). Open: the divider's follower (19-38 degrees) and its
   Iexp/4 positive-feedback loop (24-29 degrees at x >= 0, where the opened loop is positive feedback at
   low frequency and the figure is T's phase distance from -1) (blk_expcore_pm, four corners).
 - **The divider's follower had 19-38 degrees** (blk_expcore_pm, four corners, schematic with the drawn
