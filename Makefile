@@ -17,21 +17,23 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The three configurations run side by side: the whole circuit on every core, and beside it the drawn core
-# and then the core's block benches on SIDE_CORES more (they end within its first minutes); each run's log
-# is printed whole, and the target fails when any of them does.
+# The configurations run side by side: the whole circuit on every core, and beside it the drawn core, the
+# core's block benches and the whole circuit at the crossings, one after another on SIDE_CORES more (they
+# end within its first minutes); each run's log is printed whole, and the target fails when any of them does.
 CORES := $(shell nproc)
 SIDE_CORES := 2
 signoff: layout
 	@mkdir -p build
-	@rm -f build/side.rc build/expcore.signoff.log build/blocks.signoff.log
+	@rm -f build/side.rc build/expcore.signoff.log build/blocks.signoff.log build/crossings.signoff.log
 	@( signoff run signoff/expcore.toml -j $(SIDE_CORES) > build/expcore.signoff.log 2>&1 && \
-	   signoff run signoff/blocks.toml -j $(SIDE_CORES) > build/blocks.signoff.log 2>&1; \
+	   signoff run signoff/blocks.toml -j $(SIDE_CORES) > build/blocks.signoff.log 2>&1 && \
+	   signoff run signoff/crossings.toml -j $(SIDE_CORES) > build/crossings.signoff.log 2>&1; \
 	   echo $$? > build/side.rc ) & \
 	signoff run $(CONFIG) -j $(CORES); main=$$?; \
 	wait; \
 	echo; echo "== signoff/expcore.toml"; cat build/expcore.signoff.log; \
 	echo; echo "== signoff/blocks.toml"; cat build/blocks.signoff.log 2>/dev/null || echo "(not run: signoff/expcore.toml failed)"; \
+	echo; echo "== signoff/crossings.toml"; cat build/crossings.signoff.log 2>/dev/null || echo "(not run: an earlier side configuration failed)"; \
 	side=$$(cat build/side.rc 2>/dev/null || echo 1); \
 	test "$$main" -eq 0 && test "$$side" -eq 0
 
