@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rampex.toml
 BENCHES := law ac thd step power startup func gain0
-BLOCKS := blk_bias blk_v2i blk_polysyn blk_polysyn_pm blk_gmtx blk_gaincell blk_gaincell_pm blk_expcore_tran
+BLOCKS := blk_bias blk_v2i blk_polysyn blk_polysyn_pm blk_gmtx blk_gmtx_pm blk_gaincell blk_gaincell_pm blk_expcore_tran
 # the core's block benches read inside the drawn cell: they run on its schematic (signoff/blocks.toml)
 CORE_BLOCKS := blk_expcore blk_expcore_loops blk_expcore_pm
 
@@ -82,10 +82,11 @@ mismatch-split: layout
 # outside CI: every block bench at the four corners and at the crossings of records/crossings.toml,
 # tabulated into doc/crossings.md
 CROSSINGS := ss_cold_typ_rc,ff_hot_low_vdd,ss_rc_low,ff_rc_high
+XBLOCKS := blk_bias blk_v2i blk_polysyn blk_expcore blk_gmtx blk_gaincell
 crossings:
 	signoff sim $(CONFIG) $(BLOCKS) --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/std_blocks; \
 	signoff sim signoff/blocks.toml blk_expcore --corner tt,ss_cold,ss_hot,ff_hot --out build/std_blocks_core; \
-	signoff sim records/crossings.toml $(BLOCKS) --corner $(CROSSINGS) --out build/crossings; \
+	signoff sim records/crossings.toml $(XBLOCKS) --corner $(CROSSINGS) --out build/crossings; \
 	$(PYTHON) records/crossings_table.py build/std_blocks,build/std_blocks_core build/crossings doc/crossings.md
 
 # outside CI: the port note's runs (records/portnote.toml, schematic), one bench at one corner at a time,

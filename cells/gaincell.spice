@@ -53,9 +53,9 @@ XPOC2 vout vpc ps vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=
 XPOC3 vout vpc ps vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XPOC4 vout vpc ps vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * load R_L: 5 units of the project's resistor unit (w=1 l=8.45, about 3.1 kOhm each) and one trim piece
-* (w=1 l=4.3, about 1.8 kOhm) to the load midpoint lm, 17.4 kOhm: G = 2 R_L k/(R_S + 2/gm) is 0 dB at
-* k = 1 with R_S of 8 units and 2/gm of about 12 kOhm (gmtx at 10 uA a side); the trim piece was set
-* from ac.gain_x0_db = -0.94 dB at tt with 5 units
+* (w=1 l=4.3, about 1.8 kOhm) to the load midpoint lm, 17.4 kOhm. With gmtx's R_S of the same film
+* (9 units and a 7.2 um piece), G = 2 a R_L k/R_S is a ratio of pieces times the gmtx followers' share
+* a (about 0.85) and k; its pole into 0.5 pF and the wiring is near 17 MHz
 XRL1 vout rl1 vss sky130_fd_pr__res_high_po w=1 l=8.45
 XRL2 rl1 rl2 vss sky130_fd_pr__res_high_po w=1 l=8.45
 XRL3 rl2 rl3 vss sky130_fd_pr__res_high_po w=1 l=8.45

@@ -4,7 +4,8 @@ Usage: crossings_table.py STD_DIR[,STD_DIR...] CROSS_DIR OUT (the four corners' 
 signoff sim folders: the core's block bench runs from signoff/blocks.toml).
 
 Reads the `name = number` lines of each run.log under two signoff sim output folders and tabulates the
-figures below for each block. Fails when a run or a figure is missing."""
+figures below for each block. Fails when a run is missing; a figure that a run did not print is written
+as "no figure" and named under the table (the bench failed there: it belongs on signoff/pending)."""
 import os
 import sys
 
@@ -25,6 +26,8 @@ FIGURES = [
     ("blk_expcore", "room_min_xp2", "least Vds - Vdsat at x = +2, V"),
     ("blk_gmtx", "ib_over_iref", "IB/Iref (2 by design)"),
     ("blk_gmtx", "bw_mhz", "transconductor's bandwidth, MHz"),
+    ("blk_gmtx", "peak_db", "transconductor's peaking, dB"),
+    ("blk_gmtx", "least_room_v", "least Vds - Vdsat over abs(vd) <= 0.1 V, V"),
     ("blk_gaincell", "k_dev_x0_db", "k against Iexp/Iref at x = 0, dB"),
     ("blk_gaincell", "vcm_xp2", "output common mode at x = +2, V (row cm_match: 0.6-1.2 V)"),
     ("blk_gaincell", "bw_x0_mhz", "gain cell's bandwidth at x = 0, MHz"),
@@ -55,16 +58,23 @@ def main():
         "| block | figure | " + " | ".join(STD + CROSS) + " |",
         "|---|---|" + "---|" * (len(STD) + len(CROSS)),
     ]
+    missing = []
     for bench, name, about in FIGURES:
         cells = []
         for c in STD + CROSS:
             v = runs[bench, c].get(name)
             if v is None:
-                raise SystemExit("%s at %s printed no %s" % (bench, c, name))
-            cells.append("%.4g" % v)
+                missing.append("%s at %s printed no %s" % (bench, c, name))
+                cells.append("no figure")
+            else:
+                cells.append("%.4g" % v)
         lines.append("| %s | %s: %s | %s |" % (bench[4:], name, about, " | ".join(cells)))
+    if missing:
+        lines += ["", "Runs that printed no figure (each an entry of signoff/pending): " + "; ".join(missing) + "."]
     open(out, "w").write("\n".join(lines) + "\n")
     print("wrote %s" % out)
+    for m in missing:
+        print("no figure: %s" % m)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,12 @@
 RAMPEX block bench: gmtx
 * Inputs at 0.9 V common mode, each through 500 Ohm; Iref from a bias cell fed by 5 uA with 10 MOhm;
 * isp and isn into the gain cell's input diodes (stand-in: nfet_01v8_lvt W=8 L=2 diodes, 20 fF).
+* Printed: ib_over_iref (IB/Iref at vd = 0), gm_us and r_equiv_kohm (the transconductance per side,
+* i/vd, and its inverse), i_over_ib_peak and lin_err_pct (the 200 mVpp input's extremes), least_room_v
+* (every MOS over abs(vd) <= 0.1 V, its device named in the log), tail_room_v (a tail unit under its
+* cascode), source_room_v (a shunt unit), cascode_room_v (an output cascode), ivdd_ua (the supply,
+* bias cell included), peak_db (the transconductance's largest rise above its 100 kHz value, 0 when it
+* only falls) and bw_mhz (its -3 dB frequency).
 Vdd vdd 0 {vdd}
 Iref vdd iref 5u
 Rref vdd iref 10meg
@@ -25,10 +31,10 @@ Cwn ln 0 20f
 .control
 set num_threads=1
 save all
-foreach d ( xmnr xmta1 xmta2 xmtb1 xmtb2 xsa1 xsa2 xsb1 xsb2 xm1 xm2 )
+foreach d ( xmnr xmnrc xmta1 xmta2 xmta3 xmtb1 xmtb2 xmtb3 xmtca1 xmtca2 xmtca3 xmtcb1 xmtcb2 xmtcb3 xmni xmnic xsa1 xsa2 xsb1 xsb2 xm1 xm2 )
   save @m.xdut.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 end
-foreach d ( xmpba xmpbb xqa xqac xqb xqbc xmla1 xmla2 xmlca1 xmlca2 xmoa xmoa2 xmoca xmoca2 xmlb1 xmlb2 xmlcb1 xmlcb2 xmob xmob2 xmocb xmocb2 )
+foreach d ( xmpr xmia xmib xmpba xmpbb xqa xqac xqb xqbc xmla1 xmla2 xmlca1 xmlca2 xmoa xmoa2 xmoca xmoca2 xmlb1 xmlb2 xmlcb1 xmlcb2 xmob xmob2 xmocb xmocb2 )
   save @m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 end
 dc Vd -0.2 0.2 0.005
@@ -53,8 +59,8 @@ echo "lin_err_pct = $&linerr"
 * least room: Vds - Vdsat of every MOS in the cell (over the sweep where abs(vd) <= 0.1 V, the 200 mVpp input); the device is named
 set nm = sky130_fd_pr__nfet_01v8_lvt
 set pm = sky130_fd_pr__pfet_01v8_lvt
-set nlist = ( xmnr xmta1 xmta2 xmtb1 xmtb2 xsa1 xsa2 xsb1 xsb2 xm1 xm2 )
-set plist = ( xmpba xmpbb xqa xqac xqb xqbc xmla1 xmla2 xmlca1 xmlca2 xmoa xmoa2 xmoca xmoca2 xmlb1 xmlb2 xmlcb1 xmlcb2 xmob xmob2 xmocb xmocb2 )
+set nlist = ( xmnr xmnrc xmta1 xmta2 xmta3 xmtb1 xmtb2 xmtb3 xmtca1 xmtca2 xmtca3 xmtcb1 xmtcb2 xmtcb3 xmni xmnic xsa1 xsa2 xsb1 xsb2 xm1 xm2 )
+set plist = ( xmpr xmia xmib xmpba xmpbb xqa xqac xqb xqbc xmla1 xmla2 xmlca1 xmlca2 xmoa xmoa2 xmoca xmoca2 xmlb1 xmlb2 xmlcb1 xmlcb2 xmob xmob2 xmocb xmocb2 )
 let inroom = abs(v(vd)) le 0.1001
 let worst = 10
 set wdev = none
@@ -78,7 +84,7 @@ echo "least room on $wdev"
 echo "least_room_v = $&worst"
 op
 let ivdd = -i(Vdd)*1e6
-let rt = v(xdut.sa) - @m.xdut.xmta1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let rt = v(xdut.ta) - @m.xdut.xmta1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let rs = v(vdd) - v(xdut.ma) - abs(@m.xdut.xmla1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let rc = v(xdut.oa) - v(isp) - abs(@m.xdut.xmoca.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "tail_room_v = $&rt"
@@ -88,6 +94,8 @@ echo "ivdd_ua = $&ivdd"
 ac dec 20 1e5 1e10
 let tr = abs((i(Vmp) - i(Vmn))/2)
 let tr0 = tr[0]
+let pk = 20*log10(vecmax(tr)/tr0)
+echo "peak_db = $&pk"
 meas ac bw when tr=0.7071*tr0 fall=1
 if bw > 0
   let bwm = bw/1e6

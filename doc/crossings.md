@@ -9,17 +9,21 @@ ff_rc_high (ff, 1.98 V, -40 C, passives high). The cells are those of the amplif
 
 | block | figure | tt | ss_cold | ss_hot | ff_hot | ss_cold_typ_rc | ff_hot_low_vdd | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|---|
-| bias | copy_err_pct: copy error of the Iref copies, % | 0.03662 | 0.01817 | 0.02918 | 0.3003 | 0.01817 | 0.2716 | 0.02918 | 0.0611 |
-| v2i | x_at_vmax: x at +0.45 V of control (the law bench needs 2 or more) | 2.539 | 2.456 | 2.309 | 2.596 | 2.527 | 2.561 | 2.542 | 2.515 |
-| v2i | room_vmax_v: least tail and pair room at the control's end, V | 0.2273 | 0.1044 | 0.2065 | 0.2913 | 0.1002 | 0.29 | 0.1913 | 0.1994 |
-| polysyn | err_d1: largest d1 error over abs(x) <= 2, Iref (0.10 dB share: 0.0077) | 0.02074 | 0.02331 | 0.03949 | 0.02852 | 0.02371 | 0.02833 | 0.03554 | 0.03152 |
-| polysyn | err_n2: largest n2 error over abs(x) <= 2, Iref | 0.02085 | 0.02204 | 0.04022 | 0.03183 | 0.02244 | 0.03031 | 0.03625 | 0.03505 |
-| polysyn | least_room_v: least Vds - Vdsat over abs(x) <= 2.3, V | 0.07215 | 0.05461 | -0.03203 | -0.04586 | 0.05458 | -0.04191 | -0.03203 | 0.07088 |
+| bias | copy_err_pct: copy error of the Iref copies, % | 0.08078 | 0.004717 | 0.05109 | 0.1526 | 0.004717 | 0.1074 | 0.05109 | 0.1328 |
+| v2i | x_at_vmax: x at +0.45 V of control (the law bench needs 2 or more) | 2.491 | 2.441 | 2.276 | 2.518 | 2.512 | 2.515 | 2.507 | 2.452 |
+| v2i | room_vmax_v: least tail and pair room at the control's end, V | 0.2274 | 0.148 | 0.2143 | 0.2917 | 0.1467 | 0.2905 | 0.2225 | 0.1994 |
+| polysyn | err_d1: largest d1 error over abs(x) <= 2, Iref (0.10 dB share: 0.0077) | 0.02002 | 0.02656 | 0.04039 | 0.02675 | 0.02702 | 0.02658 | 0.03232 | no figure |
+| polysyn | err_n2: largest n2 error over abs(x) <= 2, Iref | 0.02017 | 0.02527 | 0.04112 | 0.03006 | 0.02573 | 0.02854 | 0.03302 | no figure |
+| polysyn | least_room_v: least Vds - Vdsat over abs(x) <= 2.3, V | 0.07215 | 0.06233 | -0.03203 | -0.04586 | 0.06229 | -0.04191 | -0.03203 | 0.07088 |
 | expcore | core_err_db: core's law error against the Pade product, dB | 1.873 | 2.213 | 4.205 | 2.509 | 2.213 | 3.283 | 4.205 | 3.041 |
 | expcore | iexp_xp2: Iexp/Iref at x = +2 (Pade: 6.71) | 5.897 | 5.199 | 4.134 | 5.926 | 5.199 | 4.597 | 4.134 | 6.84 |
 | expcore | room_min_xp2: least Vds - Vdsat at x = +2, V | -0.1237 | -0.08319 | -0.1213 | -0.1546 | -0.08319 | -0.1521 | -0.1213 | -0.1528 |
-| gmtx | ib_over_iref: IB/Iref (2 by design) | 2.001 | 1.936 | 2.014 | 2.228 | 1.936 | 2.21 | 2.014 | 1.992 |
-| gmtx | bw_mhz: transconductor's bandwidth, MHz | 395.5 | 934.6 | 298.1 | 100.6 | 674 | 99.68 | 206.9 | 1099 |
+| gmtx | ib_over_iref: IB/Iref (2 by design) | 1.997 | 1.993 | 1.998 | 1.999 | 1.992 | 2 | 1.996 | 1.997 |
+| gmtx | bw_mhz: transconductor's bandwidth, MHz | 59.39 | 97.73 | 49.86 | 37.9 | 85.9 | 37.17 | 39.82 | 92.02 |
+| gmtx | peak_db: transconductor's peaking, dB | 0.09394 | 1.292 | 0.1476 | 0 | 0.7489 | 0 | 0 | 0.7439 |
+| gmtx | least_room_v: least Vds - Vdsat over abs(vd) <= 0.1 V, V | 0.08456 | 0.06299 | 0.09439 | 0.0629 | 0.08042 | 0.06216 | 0.05591 | 0.0971 |
 | gaincell | k_dev_x0_db: k against Iexp/Iref at x = 0, dB | 1.058 | 1.07 | 1.061 | 1.015 | 1.054 | 1.003 | 0.992 | 1.11 |
 | gaincell | vcm_xp2: output common mode at x = +2, V (row cm_match: 0.6-1.2 V) | 0.8838 | 0.7589 | 0.796 | 1.008 | 0.7613 | 0.8248 | 0.8045 | 0.9664 |
 | gaincell | bw_x0_mhz: gain cell's bandwidth at x = 0, MHz | 12.52 | 10.48 | 10.13 | 11.9 | 11.8 | 11.75 | 11.63 | 11.99 |
+
+Runs that printed no figure (each an entry of signoff/pending): blk_polysyn at ff_rc_high printed no err_d1; blk_polysyn at ff_rc_high printed no err_n2.

@@ -71,8 +71,7 @@ The next converter (cells/next/v2i.spice, attempt (a), not in the amplifier yet:
   by three. Fix: no fold; each drain loaded by a cascoded pfet diode and copied 1:1, IB set by counts.
 - **Bandwidth 25 MHz at ff_hot** from 8/2 pfet mirror units (0.5 pF of gates on the diode node). Fix:
   4/0.5 units; the gmtx's own bandwidth is above 100 MHz at every corner.
-- Open: IB 11% high at ff_hot (short pfet units with unequal Vsd); 2/gm is a third of R_S + 2/gm, so the
-  x = 0 gain moves with temperature (R_equiv 36.6 kOhm at tt, 43.7 at ss_hot).
+- IB 11% high at ff_hot (short pfet units with unequal Vsd): mended by the 4/1.5 units below.
 
 - **Load cascodes 0.26 V in triode at ff_hot** (xmlca1, blk_gmtx): the 4/0.5 units' Vsg there (0.36 V,
   threshold 0.13 V) exceeds their Vdsat by 0.13 V only, and no fixed cascode bias covers a side's 1.74:1
@@ -83,6 +82,44 @@ The next converter (cells/next/v2i.spice, attempt (a), not in the amplifier yet:
   by -0.09 dB (the gain at x = 0 rests on the 5/2 tails' present IB): kept 5/2. Now least_room_v 0.076 /
   0.070 / 0.074 / 0.071 V (blk_gmtx, four corners); its diode-node pole 46-61 MHz costs the amplifier
   2-4 % of bandwidth (ac).
+- **Gain at x = 0 outside the function window at the passives-against-transistors crossings** (func,
+  whole circuit, core extracted; row function_crossings of signoff/crossings.toml): -1.30 dB at ss_rc_low,
+  +1.09 dB at ff_rc_high, against -1.0 / +1.0. Cause: G = 2 R_L k/(R_S + 2/gm) with the open pair's 2/gm
+  about a third of the denominator (blk_gmtx r_equiv_kohm 37.1 at tt against R_S 25.0): R_L and R_S
+  follow each other, 2/gm follows the transistors and temperature. The four sign-off corners pair slow
+  transistors with high resistors, where the shares offset; at the crossings they add (the resistors
+  alone moved the gain 0.73 dB between ss_hot and ss_rc_low). Fix: each input device a follower whose
+  current a shunt loop holds (cells/gmtx.spice): the current in R_S is a vd/R_S, a the followers'
+  share (about 0.85), and G = 2 a R_L k/R_S; R_S of R_L's film, its trim piece centring the six corners.
+  Now -0.44 / +0.55 dB at the crossings, -0.62..+0.62 dB over the sign-off corners (func, schematic with
+  the drawn core); the resistors alone move it 0.08 dB between ss_hot and ss_rc_low, 0.03 dB of it the
+  transconductor's (r_equiv/R_S 1.179 against 1.183, blk_gmtx), the rest in the gain cell and the core,
+  not traced. On the way:
+  - a model first (the old func figures and blk_gmtx's r_equiv and IB at six corners, with the kit's
+    resistor values): with the 2/gm term gone the gain follows k, the gain cell's current gain from the
+    core's Iexp, which spans about 1.2 dB over the six (the core's supply term of gain_vs_supply): centred,
+    about +/-0.6 dB, inside the window. A pair in deeper weak inversion was rejected on an estimate:
+    2/gm = 2 n UT/I with n = 1.3 at 10 uA is 5.2 to 8.5 kOhm over -40..105 C against R_S of about 31
+    kOhm, still 0.85 dB of temperature term.
+  - follower bodies at vss give a = gm/(gm + gmb), about 0.85 ((sa - sb)/vd 0.844 at ss_hot, a private
+    copy of blk_gmtx); bodies on the sources in isolated p-wells, with the kit's p-well junction diodes,
+    left the block bench's operating point off by 11 uA at sb (KCL broken after gmin stepping); without
+    those diodes r_equiv/R_S spread 3.0 % over the six corners against 3.3 % with bodies at vss in that
+    cut (other residues dominate), so the bodies stay at vss.
+  - the tails' output conductance added 3.4 / 2.6 % to the signal current at high / low resistors (ss_hot
+    against ss_rc_low): cascoded tails, biased from a resistor above a wide-swing diode (the cascodes on a
+    plain diode sat 0.03 V into triode at every corner).
+  - IB = 3 Iref - Iref read 1.90 at tt with a bare unit sinking the followers' current at 1.06 V of Vds
+    (7 % above the tails at 0.42 V), then 1.89 with cascoded tails at 0.2 V against their diode's 0.57 V:
+    the diode and every unit now cascoded alike, IB 1.993-1.999 Iref at the four corners (blk_gmtx).
+  - the shunt loop had 12-28 degrees of margin in the first cut (blk_gmtx_pm): the followers' Cgs (0.33 pF
+    for a 40/2, ss_cold) and 80/1 shunt cascodes on the follower's source. Followers 40/1, cascodes 20/1
+    and a 0.24 pF MIM capacitor from each follower's drain to its source: 56-59 degrees, the
+    transconductor's peaking at most 1.29 dB (ss_cold), bandwidth 38-98 MHz (blk_gmtx); the amplifier's
+    least bandwidth 9.78 MHz at ss_hot against 9.34 before (ac, schematic).
+  - gain at x = 0 under mismatch, gmtx alone: 0.231 dB sigma (30 samples, gainsplit at tt) against 0.20
+    for the open pair: the followers' current copy enters IB at half weight; its pfets 8/3 in place of
+    4/1.5: 0.213 dB.
 
 ## polysyn
 - **Copies 2% low at tt**: copy drains at 0.30 V against the diode's 0.59 V; the nfet_01v8_lvt output
@@ -488,6 +525,15 @@ copies' room (-0.08 to -0.15 V at x = +2), and the polysyn's input cascodes out 
 crossings (-0.042 V at ff_hot_low_vdd, -0.032 V at ss_rc_low), each listed in signoff/pending. The
 crossings' v2i sum figures are not quoted: the bench of the converter as built reads its sum against
 the wrong Iref (review R16; fixed in benches/next/v2i.sp).
+- **The whole circuit's gain at x = 0 left the function window at ss_rc_low and ff_rc_high**: no block
+  bench formed the whole gain 2 R_L k/(R_S + 2/gm), so the crossings runs of the blocks did not show it
+  (the gain cell's k moved 0.99-1.11 dB there). Fix: the func bench at those two crossings as a row in CI
+  (signoff/crossings.toml), and the transconductor mended (gmtx above).
+- **`make crossings` stopped before the crossings**: it passed the pm and transient benches of
+  signoff/rampex.toml to records/crossings.toml, which has none of them (SIGNOFF ERROR), so
+  doc/crossings.md had not been renewed since the bias, v2i and gmtx mends. Fix: the crossings run takes
+  the six block benches of records/crossings.toml. Renewed, blk_polysyn at ff_rc_high stops in its
+  step test and prints no polynomial errors there: listed (crossings_polysyn_bench).
 
 ## The model and its bench
 - **Each bench source trimmed by a second run** (the first model bench, tt): every fit deck ran twice so
