@@ -31,10 +31,10 @@ Cwn ln 0 20f
 .control
 set num_threads=1
 save all
-foreach d ( xmnr xmnrc xmta1 xmta2 xmta3 xmtb1 xmtb2 xmtb3 xmtca1 xmtca2 xmtca3 xmtcb1 xmtcb2 xmtcb3 xmni xmnic xsa1 xsa2 xsb1 xsb2 xm1 xm2 )
+foreach d ( xmnr xmnrc xmta1 xmta2 xmta3 xmtb1 xmtb2 xmtb3 xmtca1 xmtca2 xmtca3 xmtcb1 xmtcb2 xmtcb3 xmni xmnic xnqa xnsa xnqb xnsb xm1 xm2 )
   save @m.xdut.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 end
-foreach d ( xmpr xmia xmib xmpba xmpbb xqa xqac xqb xqbc xmla1 xmla2 xmlca1 xmlca2 xmoa xmoa2 xmoca xmoca2 xmlb1 xmlb2 xmlcb1 xmlcb2 xmob xmob2 xmocb xmocb2 )
+foreach d ( xmpr xmia xmib xmpba xmpbb xqa xqb xmla1 xmla2 xmlca1 xmlca2 xmoa xmoa2 xmoca xmoca2 xmlb1 xmlb2 xmlcb1 xmlcb2 xmob xmob2 xmocb xmocb2 )
   save @m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 end
 dc Vd -0.2 0.2 0.005
@@ -59,8 +59,8 @@ echo "lin_err_pct = $&linerr"
 * least room: Vds - Vdsat of every MOS in the cell (over the sweep where abs(vd) <= 0.1 V, the 200 mVpp input); the device is named
 set nm = sky130_fd_pr__nfet_01v8_lvt
 set pm = sky130_fd_pr__pfet_01v8_lvt
-set nlist = ( xmnr xmnrc xmta1 xmta2 xmta3 xmtb1 xmtb2 xmtb3 xmtca1 xmtca2 xmtca3 xmtcb1 xmtcb2 xmtcb3 xmni xmnic xsa1 xsa2 xsb1 xsb2 xm1 xm2 )
-set plist = ( xmpr xmia xmib xmpba xmpbb xqa xqac xqb xqbc xmla1 xmla2 xmlca1 xmlca2 xmoa xmoa2 xmoca xmoca2 xmlb1 xmlb2 xmlcb1 xmlcb2 xmob xmob2 xmocb xmocb2 )
+set nlist = ( xmnr xmnrc xmta1 xmta2 xmta3 xmtb1 xmtb2 xmtb3 xmtca1 xmtca2 xmtca3 xmtcb1 xmtcb2 xmtcb3 xmni xmnic xnqa xnsa xnqb xnsb xm1 xm2 )
+set plist = ( xmpr xmia xmib xmpba xmpbb xqa xqb xmla1 xmla2 xmlca1 xmlca2 xmoa xmoa2 xmoca xmoca2 xmlb1 xmlb2 xmlcb1 xmlcb2 xmob xmob2 xmocb xmocb2 )
 let inroom = abs(v(vd)) le 0.1001
 let worst = 10
 set wdev = none

@@ -2,7 +2,7 @@ gmtx loop margin: the phase margin of side a's shunt loop, by double injection
 * Run: signoff sim signoff/rampex.toml blk_gmtx_pm --corner tt (also ss_cold, ss_hot, ff_hot).
 * A command bench: python3 benches/loopgain.py benches/blocks/gmtx_pm.sp, once a corner. It opens the
 * gates on side a's follower drain da that lead back to it: both shunt units (XMLA1, XMLA2) and the
-* cascode-bias copy XQA (through side b's cascode bias to sb, and R_S to sa), together, in a bench copy
+* cascode-bias copy XQA (through side a's cascode bias pca to the shunt cascodes), together, in a bench copy
 * of the cell written from the cell's own netlist (no other line differs); it joins the two sides again
 * through Vinj and Iinj and computes the loop gain T from two .ac runs at the closed loop's operating
 * point (rampex/loopgain.py). The loop: da -> the shunt's gates -> shunt and cascode -> the follower's

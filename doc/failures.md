@@ -114,12 +114,20 @@ The next converter (cells/next/v2i.spice, attempt (a), not in the amplifier yet:
     the diode and every unit now cascoded alike, IB 1.993-1.999 Iref at the four corners (blk_gmtx).
   - the shunt loop had 12-28 degrees of margin in the first cut (blk_gmtx_pm): the followers' Cgs (0.33 pF
     for a 40/2, ss_cold) and 80/1 shunt cascodes on the follower's source. Followers 40/1, cascodes 20/1
-    and a 0.24 pF MIM capacitor from each follower's drain to its source: 56-59 degrees, the
-    transconductor's peaking at most 1.29 dB (ss_cold), bandwidth 38-98 MHz (blk_gmtx); the amplifier's
+    and a 0.24 pF MIM capacitor from each follower's drain to its source: 52.9-55.5 degrees, the
+    transconductor's peaking at most 1.52 dB (ss_cold), bandwidth 40-98 MHz (blk_gmtx); the amplifier's
     least bandwidth 9.78 MHz at ss_hot against 9.34 before (ac, schematic).
+  - the cascode bias that follows each side's current was cross-coupled (2 Iref less a copy of the other
+    side, each copy cascoded by the other side's bias): with the shunt loop it made a positive-feedback
+    loop that Newton settled badly. The law bench at ss_cold, run alone, reached 20 of its 61 points in
+    10.5 min against 38 with the open pair (under eight runs at once it timed out at 30 min, make
+    datasheet-plots); the block bench at ss_cold had 27 of 83 .dc points fail dynamic gmin stepping.
+    Fix: each side's bias from its own shunt copy through an nfet mirror: none fails there now.
   - gain at x = 0 under mismatch, gmtx alone: 0.231 dB sigma (30 samples, gainsplit at tt) against 0.20
-    for the open pair: the followers' current copy enters IB at half weight; its pfets 8/3 in place of
-    4/1.5: 0.213 dB.
+    for the open pair: the reference's, the tails' and the followers' current copies enter IB. The
+    followers' pfets 8/3 in place of 4/1.5: 0.213 dB; the nfet units 14/2.8 in place of 10/2 (with the
+    bias that follows its own side): 0.228 -> 0.178 dB, the whole gain_sigma 0.838 dB (gainsplit; 20/4
+    units gave 0.141 dB but left the tails 0.042 V of room at ff_hot).
 
 ## polysyn
 - **Copies 2% low at tt**: copy drains at 0.30 V against the diode's 0.59 V; the nfet_01v8_lvt output

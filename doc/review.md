@@ -31,10 +31,10 @@ project with the named cells of cells/next/ in place (doc/failures.md, "The law:
 | R15 | copies lose room at ss_hot; loop drains unequal | blk_expcore_next least_room_v -0.036 V (ss_hot), -0.146 V (ff_hot); unequal C and A drains (0.39-0.79 V) give 0.5-2.9% per loop | open |
 | R16 | v2i sum error hidden by its bench | benches/blocks/v2i.sp and benches/next/v2i.sp read sum_err against i(Vib), the Iref the cell receives (the amplifier's v2i: 0.068 Iref at tt, 0.117 at ff_hot, blk_v2i); cells/next/v2i.spice: sum_err 0.0007 / 0.0016 / 0.0003 / 0.0027 Iref (blk_v2i_next, four corners); budget v2i share 0.00 dB at tt in the private copy | answered in the next converter; not in the amplifier (settle_down 2.00 us at ss_hot) |
 | R17 | the gain cell bends the law | cells/next/gaincell.spice: k_err_db 0.07 / 0.17 / 0.11 / 0.17 dB (blk_gaincell_next); budget share +0.04 / -0.10 dB at x = -2 / +2, tt, private copy | answered in the next gain cell; not in the amplifier |
-| R18 | squarer follower loop unstable at x = -2 | every internal loop's phase margin by double injection (benches/loopgain.py, rampex/loopgain.py; loop opened in a bench copy written from the cell) at x = -2.6, -2, 0, +2, +2.6, four corners, schematic: polysyn loop f 51.1-62.3, loop f3 51.7-70.6 degrees (blk_polysyn_pm; 43.1-48.9 / 19.9-38.1 before plain copies at p took most of XMT's current and the f follower got four times its current); core: rail follower 59-65 (7-16 before its Miller capacitor); the GM1, GM2, W and divider followers are opened at the level shift's gate, where the feed-forward capacitor across it still closes the loop, so the figures printed for them are the level shift's return ratio, not the loops' margins (opened at the sink's gate each falls below 45 degrees at some corner on the drawn core; no project bench prints that, and every step, kick and start-up transient of the whole circuit decays); the divider's Iexp/4 loop with |T| at most 0.83 (no crossing; the earlier 24-29 degrees was that loop read the wrong way at a drain, and rampex/loopgain.py now takes the opened pin's orientation) (blk_expcore_pm, signoff/blocks.toml); gain cell common-mode loop 61-83 (blk_gaincell_pm); rows on each | answered for the rail, polysyn and gain-cell loops (45 degrees or more at the four corners); the core's GM1, GM2, W and divider follower margins are not printed |
+| R18 | squarer follower loop unstable at x = -2 | every internal loop's phase margin by double injection (benches/loopgain.py, rampex/loopgain.py; loop opened in a bench copy written from the cell) at x = -2.6, -2, 0, +2, +2.6, four corners, schematic: polysyn loop f 51.1-62.3, loop f3 51.7-70.6 degrees (blk_polysyn_pm; 43.1-48.9 / 19.9-38.1 before plain copies at p took most of XMT's current and the f follower got four times its current); core: rail follower 59-65 (7-16 before its Miller capacitor); the GM1, GM2, W and divider followers are opened at the level shift's gate, where the feed-forward capacitor across it still closes the loop, so the figures printed for them are the level shift's return ratio, not the loops' margins (opened at the sink's gate each falls below 45 degrees at some corner on the drawn core; no project bench prints that, and every step, kick and start-up transient of the whole circuit decays); the divider's Iexp/4 loop with |T| at most 0.83 (no crossing; the earlier 24-29 degrees was that loop read the wrong way at a drain, and rampex/loopgain.py now takes the opened pin's orientation) (blk_expcore_pm, signoff/blocks.toml); gain cell common-mode loop 61-83 (blk_gaincell_pm); the transconductor's shunt loop 52.9-55.5 (blk_gmtx_pm, side a opened at the gates its follower's drain drives, side b closed); rows on each | answered for the rail, polysyn, transconductor and gain-cell loops (45 degrees or more at the four corners); the core's GM1, GM2, W and divider follower margins are not printed |
 | R19 | the gain moves the wrong way first after a step | step.wrongway_up_db / wrongway_down_db 1.85 / 4.81 dB at tt, up to 2.00 / 5.06 dB at ff_hot (step bench, drawn core); matched MOS-triode RC delays on the divider's feeds reached 0.05 / 0.70 dB at ss_hot but broke the settle rows at tt and ff_hot; traced to the core's divider feeds (a private step deck saving the blocks' nodes) | measured and traced; open (listed: wrong_way_step) |
 | R20 | the step bench's final gain is its own record's end | benches/step.sp takes the final gains from operating points at x = +1.15 and -1.15: settle_down 1.94 us at ss_hot (step bench) | answered |
-| R21 | gain at x = 0 moves with supply | func at tt, vdd 1.62 / 1.8 / 1.98 V: -0.28 / +0.02 / +0.30 dB (-0.37 / -0.06 / +0.22 with the open-pair gmtx); blk_expcore at tt, the same supplies: Iexp at x = 0 0.984 / 1.019 / 1.052 Iref (0.58 dB); blk_gaincell k at x = 0 1.132 / 1.133 / 1.134 | traced to the core; not reduced (listed: gain_vs_supply) |
+| R21 | gain at x = 0 moves with supply | func at tt, vdd 1.62 / 1.8 / 1.98 V: -0.29 / +0.02 / +0.30 dB (-0.37 / -0.06 / +0.22 with the open-pair gmtx); blk_expcore at tt, the same supplies: Iexp at x = 0 0.984 / 1.019 / 1.052 Iref (0.58 dB); blk_gaincell k at x = 0 1.132 / 1.133 / 1.134 | traced to the core; not reduced (listed: gain_vs_supply) |
 | R22 | cascodes without room | every block bench of the amplifier prints the least Vds - Vdsat of every MOS and its device: bias, v2i and gmtx now 0.054 V or more at every corner (per-side cascode biases that follow their current, weak-inversion cascodes; blk_bias, blk_v2i, blk_gmtx); polysyn -0.032 / -0.046 V at ss_hot / ff_hot, the four-loop core -0.08 to -0.18 V at x = +2; the next polysyn 0.056 V or more at every corner | partly met (listed: room_every_device) |
 | R23 | mismatch: squarer and gain | benches/lawmm.sp: the law at x = -2, 0, +2 over 30 samples at tt (row law_mismatch, listed); squarer_match out of reach with this squarer (three attempts, doc/failures.md); the gain at x = 0 under mismatch split by block (gainsplit bench, 30 samples at tt, core extracted; doc/mismatch-split.md): sigma 0.80 dB with mismatch everywhere (gain_sigma, stretch 0.3 dB), expcore alone 0.83 dB (85 % of the variance), v2i 0.24, gmtx 0.20, polysyn 0.13, bias 0.08, gain cell 0.04 dB | split measured; law_mismatch and gain_sigma open (listed) |
 | R24 | make table stops at the first missed row | `make table` runs the eight benches side by side in one signoff sim, prints the whole table, fails only when a bench cannot run | answered |
