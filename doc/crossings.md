@@ -18,10 +18,10 @@ ff_rc_high (ff, 1.98 V, -40 C, passives high). The cells are those of the amplif
 | expcore | core_err_db: core's law error against the Pade product, dB | 1.873 | 2.213 | 4.205 | 2.509 | 2.213 | 3.283 | 4.205 | 3.041 |
 | expcore | iexp_xp2: Iexp/Iref at x = +2 (Pade: 6.71) | 5.897 | 5.199 | 4.134 | 5.926 | 5.199 | 4.597 | 4.134 | 6.84 |
 | expcore | room_min_xp2: least Vds - Vdsat at x = +2, V | -0.1237 | -0.08319 | -0.1213 | -0.1546 | -0.08319 | -0.1521 | -0.1213 | -0.1528 |
-| gmtx | ib_over_iref: IB/Iref (2 by design) | 1.997 | 1.993 | 1.998 | 1.999 | 1.992 | 1.999 | 1.996 | 1.997 |
-| gmtx | bw_mhz: transconductor's bandwidth, MHz | 61.36 | 97.82 | 52.21 | 39.84 | 86.55 | 39.03 | 41.83 | 92.97 |
-| gmtx | peak_db: transconductor's peaking, dB | 0.1274 | 1.47 | 0.1763 | 0 | 0.9057 | 0 | 0 | 0.8835 |
-| gmtx | least_room_v: least Vds - Vdsat over abs(vd) <= 0.1 V, V | 0.08456 | 0.06298 | 0.09439 | 0.0629 | 0.08041 | 0.06216 | 0.05591 | 0.09709 |
+| gmtx | ib_over_iref: IB/Iref (2 by design) | 1.997 | 1.994 | 1.998 | 2 | 1.993 | 2 | 1.997 | 1.998 |
+| gmtx | bw_mhz: transconductor's bandwidth, MHz | 61.41 | 97.77 | 52.25 | 39.88 | 86.63 | 39.07 | 41.88 | 92.91 |
+| gmtx | peak_db: transconductor's peaking, dB | 0.1362 | 1.522 | 0.1886 | 0 | 0.9327 | 0 | 0 | 0.9119 |
+| gmtx | least_room_v: least Vds - Vdsat over abs(vd) <= 0.1 V, V | 0.08539 | 0.05759 | 0.09268 | 0.06168 | 0.07682 | 0.06086 | 0.05374 | 0.09016 |
 | gaincell | k_dev_x0_db: k against Iexp/Iref at x = 0, dB | 1.058 | 1.07 | 1.061 | 1.015 | 1.054 | 1.003 | 0.992 | 1.11 |
 | gaincell | vcm_xp2: output common mode at x = +2, V (row cm_match: 0.6-1.2 V) | 0.8838 | 0.7589 | 0.796 | 1.008 | 0.7613 | 0.8248 | 0.8045 | 0.9664 |
 | gaincell | bw_x0_mhz: gain cell's bandwidth at x = 0, MHz | 12.52 | 10.48 | 10.13 | 11.9 | 11.8 | 11.75 | 11.63 | 11.99 |
