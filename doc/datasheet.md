@@ -13,7 +13,9 @@ x = Ix/Iref formed inside: a control converter (v2i), a polynomial synthesiser (
 conjugate Pade polynomials n1, d1, n2, d2 in units of Iref, an exponential core (expcore, MOS
 translinear loops in strong inversion) giving Iexp = Iref sqrt(n1 n2/(d1 d2)) ~ Iref e^x, and a
 degenerated transconductor (gmtx) into a weak-inversion current-gain cell (gaincell) with res_high_po
-loads: G(x) = G0 Iexp/Iref, G0 about 0 dB (inverting). The Pade law is within 0.84 dB of e^x for
+loads: G(x) = G0 Iexp/Iref, G0 = 2 a R_L/R_S about 0 dB (inverting), a ratio of res_high_po pieces
+times a, about 0.85, the share of the input that the transconductor's shunt-held followers put across
+R_S. The Pade law is within 0.84 dB of e^x for
 abs(x) <= 2 and within 1.5 dB up to abs(x) = 2.88, 50 dB (rampex/pade.py); the transistors reach less
 today (the range row below). The approach comes from "CMOS Current Mode Exponential Function
 Generator Circuit Using Pade Approximation" (Kutluoglu, Toker and Ozoguz); doc/port-note.md lists each
@@ -85,9 +87,9 @@ every corner in doc/datasheet-curves.md):
 
 | x | input-referred at 1 MHz (nV/rtHz), tt | least-greatest over the corners | input-referred 10 kHz-10 MHz (uV rms), tt | output 10 kHz-10 MHz (uV rms), tt |
 |---|---|---|---|---|
-| -2 | 278 | 259-366 | 883 | 162 |
-| 0 | 117 | 116-147 | 376 | 341 |
-| +2 | 90.7 | 89.5-115 | 290 | 1330 |
+| -2 | 282 | 266-365 | 890 | 166 |
+| 0 | 131 | 124-163 | 417 | 384 |
+| +2 | 108 | 105-136 | 344 | 1610 |
 
 The res_high_po loads' noise is present in the analysis: one load piece's output noise against its
 sqrt(4kTR) is 0.97-1.02 over the corners (ds_noise.rl1_ratio_x0). The specification holds no noise row;
@@ -102,7 +104,7 @@ transistors, core extracted, others schematic), except where named.
 - Law error against x (gain less its value at x = 0, less the Pade law): ![law error](ds_law_error.png)
 - Frequency response at x = -2, 0, +2: ![frequency response](ds_freq.png)
 - The 20 dB control step: ![step](ds_step.png)
-- Supply power against x (0.73-1.52 mW over abs(x) <= 2.3 and the corners; ds_power): ![power](ds_power.png)
+- Supply power against x (0.755-1.56 mW over abs(x) <= 2.3 and the corners; ds_power): ![power](ds_power.png)
 - Input-referred noise density: ![noise](ds_noise.png)
 - The model's fine sweep over temperature and the time-gain ramp (model, doc/model-records.md):
   ![model sweep](model_sweep.png) ![ramp](model_ramp.png); the transistors' law beside the model's:
