@@ -23,7 +23,7 @@
 * --- reference: a wide-swing cascoded nfet unit diode. Iref enters at the port ib, passes 11 res_high_po
 * units (about 34 kOhm, 0.17 V at Iref) to ibd, the gate of the unit 14/2.8 and of every unit copy below,
 * then a cascode 20/1 (gate on ib) into the unit. ib, 0.17 V above ibd, biases every cascode: each unit,
-* the diode's too, keeps about 0.2 V of Vds, so the counts are exact ratios (IB 1.993-1.999 Iref), and
+* the diode's too, keeps about 0.2 V of Vds, so the counts are exact ratios (IB 1.994-2.000 Iref), and
 * each cascode, its source near 0.2 V, keeps room to the pair's sources (0.33 V at ss_cold). With the
 * cascodes' gates on a plain diode (their Vgs about 0.48 V at tt) the tails sat 0.03 V into triode.
 * The 11 units balance the tails' room at the hot low-resistor corners against the cascodes' at ss_cold.

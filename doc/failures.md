@@ -111,12 +111,12 @@ The next converter (cells/next/v2i.spice, attempt (a), not in the amplifier yet:
     plain diode sat 0.03 V into triode at every corner).
   - IB = 3 Iref - Iref read 1.90 at tt with a bare unit sinking the followers' current at 1.06 V of Vds
     (7 % above the tails at 0.42 V), then 1.89 with cascoded tails at 0.2 V against their diode's 0.57 V:
-    the diode and every unit now cascoded alike, IB 1.993-1.999 Iref at the four corners (blk_gmtx).
+    the diode and every unit now cascoded alike, IB 1.994-2.000 Iref at the four corners (blk_gmtx).
   - the shunt loop had 12-28 degrees of margin in the first cut (blk_gmtx_pm): the followers' Cgs (0.33 pF
     for a 40/2, ss_cold) and 80/1 shunt cascodes on the follower's source. Followers 40/1, cascodes 20/1
     and a 0.24 pF MIM capacitor from each follower's drain to its source: 52.9-55.5 degrees, the
     transconductor's peaking at most 1.52 dB (ss_cold), bandwidth 40-98 MHz (blk_gmtx); the amplifier's
-    least bandwidth 9.78 MHz at ss_hot against 9.34 before (ac, schematic).
+    least bandwidth 9.79 MHz at ss_hot against 9.34 before (ac, whole sign-off run, drawn core).
   - the cascode bias that follows each side's current was cross-coupled (2 Iref less a copy of the other
     side, each copy cascoded by the other side's bias): with the shunt loop it made a positive-feedback
     loop that Newton settled badly. The law bench at ss_cold, run alone, reached 20 of its 61 points in

@@ -13,7 +13,7 @@ finding that a run shows still open stays open here.
 | R5 | product sink has no room at x = +2 | blk_gaincell sink_room_xp2 = 0.155 V (tt), 0.071 V (ss_cold), 0.100 V (ss_hot), 0.068 V (ff_hot) | answered (>= 0.05 V) |
 | R6 | square-law rule puts loops in moderate inversion | block benches print overdrives: blk_expcore ovd_min_xm2 0.086 V (tt), the divider's output device; the gain cell's loops near IC = 1 at x = -2 were replaced by a weak-inversion current-gain cell (blk_gaincell k within 0.92 dB at every corner); law.pade_err_db 2.52 dB at tt, 4.60 dB at ss_hot | open |
 | R7 | power split leaves out x = +2 currents | shares at x = +2 (block benches, tt): gaincell 519 uA (budget 380), polysyn 148 uA (80), expcore 183 uA (120) | row met at tt; block shares over budget |
-| R8 | output pole and gm R_S conflict | gmtx's shunts carry IB +/- i with IB = 2 Iref from counts (blk_gmtx 1.993-1.999 Iref), R_S 30.8 kOhm, R_L 17.4 kOhm, no 2/gm in the gain; ac.bw_xm2_mhz 12.0 MHz at ss_hot; least bandwidth 9.78 MHz (ac.bw_xp2_mhz, ss_hot, schematic with the drawn core) | answered (row met) |
+| R8 | output pole and gm R_S conflict | gmtx's shunts carry IB +/- i with IB = 2 Iref from counts (blk_gmtx 1.994-2.000 Iref), R_S 30.8 kOhm, R_L 17.4 kOhm, no 2/gm in the gain; ac.bw_xm2_mhz 12.0 MHz at ss_hot; least bandwidth 9.79 MHz (ac.bw_xp2_mhz, ss_hot, whole sign-off run, drawn core) | answered (row met) |
 | R9 | loop devices too small for mismatch | control-path loop and v2i devices W L >= 50 um2 (v2i pair 50, expcore loop units 55, polysyn loop 195); gain0.gain_db sigma 0.99 dB over 30 samples at tt (stretch row, 0.3 dB); blk_polysyn.err_d1 up to 0.49 Iref under mismatch (row squarer_match) | open |
 | R10 | pfet_01v8 leaves no room under its mirrors | pfet_01v8_lvt outside polysyn; blk_polysyn minvdsat_xm2 0.053 V at ss_cold, -0.004 V at ss_hot, -0.022 V at ff_hot | answered at ss_cold; open at the hot corners |
 | R11 | v2i cannot reach abs(x) = 2 at ss_cold | blk_v2i ss_cold: x_at_vmax 2.39 at 0.45 V, tail and pair room 0.108 V; every top-level deck voids its run when x = +/-2 is not reached | answered |
