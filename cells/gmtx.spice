@@ -29,7 +29,7 @@
 * The 11 units balance the tails' room at the hot low-resistor corners against the cascodes' at ss_cold.
 * The units are 14/2.8, twice a 10/2's area at its W/L: the reference's and the tails' mismatch enters IB
 * directly (the gain at x = 0 under mismatch, gmtx alone, 0.228 -> 0.178 dB sigma over 30 samples,
-* gainsplit at tt); 20/4 units (0.141 dB) left the tails 0.042 V at ff_hot
+* gainsplit at tt); 20/4 units (0.141 dB) left the tails 0.042 V at ff_hot (with 10 resistor units)
 XRB1 ib rb1 vss sky130_fd_pr__res_high_po w=1 l=8.45
 XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po w=1 l=8.45
 XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po w=1 l=8.45
